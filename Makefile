@@ -1,0 +1,42 @@
+# rumtrimref build
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+COSIM := $(BUILD)/cosim/sar_trim_cosim.so
+
+.PHONY: all netlists cosim clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(dir $@) $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+cosim: $(COSIM)
+
+# Build the SAR as a d_cosim library with Verilator
+$(COSIM): rtl/sar_trim.sv rtl/sar_trim_cosim.v
+	@mkdir -p $(dir $@)
+	cp rtl/sar_trim.sv rtl/sar_trim_cosim.v $(dir $@)
+	cd $(dir $@) && ngspice vlnggen sar_trim_cosim.v sar_trim.sv
+	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
+
+.PHONY: test trim
+test:
+	python3 -m pytest -q tests
+
+# Run the typical trim search and print the code and trimmed VREF
+trim: all
+	signoff sim signoff/rumtrimref.toml search --corner tt --samples 0

@@ -1,0 +1,31 @@
+rumtrimref output noise
+.include netlist/rumtrimref.spice
+.include netlist/target.spice
+.option method=gear reltol=1e-4 cshunt=1e-15
+
+* supplies
+vvdd VDD 0 {vdd} ac 1
+vdvdd DVDD 0 {dvdd}
+vtrim_pin VTRIM 0 {vztc}
+
+* fuse levels at midscale, comparator powered down
+vtrim4 TRIM4 0 {dvdd}
+vtrim3 TRIM3 0 0
+vtrim2 TRIM2 0 0
+vtrim1 TRIM1 0 0
+vtrim0 TRIM0 0 0
+vhalf HALF 0 0
+vcmp_clk CMP_CLK 0 0
+vcmp_en CMP_EN 0 0
+
+xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref
+cload VREF 0 1p
+
+* integrate 10 Hz to 100 kHz
+.control
+noise v(VREF) vvdd dec 20 10 100k
+setplot noise2
+let vn_uvrms = 1e6 * onoise_total
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

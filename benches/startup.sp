@@ -1,0 +1,42 @@
+rumtrimref start-up
+.include netlist/rumtrimref.spice
+.include netlist/target.spice
+.option method=gear reltol=1e-4 cshunt=1e-15
+
+* DVDD and the fuse levels are valid 40 us after VDD starts
+.param dvdd_start=30u dvdd_valid=40u fuse_level=0
+
+* supplies: DC values for the operating point, ramps for the transient
+vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+vdvdd DVDD 0 dc {dvdd} pwl(0 0 {dvdd_start} 0 {dvdd_valid} {dvdd})
+vtrim_pin VTRIM 0 0
+
+* fuse block outputs, all bits at fuse_level, through 1 kohm
+vfuse fuse 0 dc {fuse_level*dvdd} pwl(0 0 {dvdd_start} 0 {dvdd_valid} {fuse_level*dvdd})
+rtrim4 fuse TRIM4 1k
+rtrim3 fuse TRIM3 1k
+rtrim2 fuse TRIM2 1k
+rtrim1 fuse TRIM1 1k
+rtrim0 fuse TRIM0 1k
+vhalf HALF 0 0
+vcmp_clk CMP_CLK 0 0
+vcmp_en CMP_EN 0 0
+
+xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref
+cload VREF 0 1p
+
+* final value from an operating point, then the ramp, at codes 0 and 31
+.control
+save VREF
+op
+wrdata startup_op_code0.dat v(VREF)
+tran 50n 150u
+wrdata startup_code0.dat v(VREF)
+alterparam fuse_level=1
+reset
+op
+wrdata startup_op_code31.dat v(VREF)
+tran 50n 150u
+wrdata startup_code31.dat v(VREF)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""rumtrimref measurement, simulation and error-model code."""

@@ -1,0 +1,115 @@
+"""Figures of merit of the reference"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A sweep or record that cannot give the figure."""
+
+
+def _clean_pair(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.ndim != 1 or x.size != y.size:
+        raise MeasurementError(f"{name}: axis and values differ in shape")
+    if x.size < 3:
+        raise MeasurementError(f"{name}: fewer than three points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{name}: non-finite value in the record")
+    order = np.argsort(x)
+    return x[order], y[order]
+
+
+def _covers(x, low, high, name, slack=1e-6):
+    if x[0] > low + slack or x[-1] < high - slack:
+        raise MeasurementError(f"{name}: sweep {x[0]:g} to {x[-1]:g} does not cover {low:g} to {high:g}")
+
+
+def box_drift_ppm(temps_c, vref, t_low=-40.0, t_high=125.0, t_nominal=27.0):
+    """Box-method drift: (max - min) / (span * VREF at the nominal temperature)."""
+    temps, values = _clean_pair(temps_c, vref, "drift")
+    _covers(temps, t_low, t_high, "drift")
+    inside = (temps >= t_low - 1e-9) & (temps <= t_high + 1e-9)
+    window = values[inside]
+    nominal = float(np.interp(t_nominal, temps, values))
+    if nominal <= 0:
+        raise MeasurementError("drift: VREF at the nominal temperature is not positive")
+    return (window.max() - window.min()) / ((t_high - t_low) * nominal) * 1e6
+
+
+def line_sensitivity_pct_per_v(vdd, vref, v_low=2.2, v_high=3.6):
+    """Line sensitivity: (max - min) / (supply span * mean VREF), in %/V."""
+    supply, values = _clean_pair(vdd, vref, "line")
+    _covers(supply, v_low, v_high, "line")
+    inside = (supply >= v_low - 1e-9) & (supply <= v_high + 1e-9)
+    window = values[inside]
+    mean = window.mean()
+    if mean <= 0:
+        raise MeasurementError("line: mean VREF is not positive")
+    return (window.max() - window.min()) / ((v_high - v_low) * mean) * 100.0
+
+
+def settle_time(time, value, final, tolerance, start=0.0):
+    """Time from start after which value stays within tolerance (relative) of final."""
+    t, v = _clean_pair(time, value, "settle")
+    if final == 0:
+        raise MeasurementError("settle: final value is zero")
+    outside = np.abs(v - final) > tolerance * abs(final)
+    if outside[-1]:
+        raise MeasurementError("settle: the record ends outside the band")
+    if not outside.any():
+        return t[0] - start
+    last_out = np.nonzero(outside)[0][-1]
+    return t[last_out + 1] - start
+
+
+def error_pct(vref, target):
+    """Trimmed VREF against the target, in percent."""
+    if not np.isfinite(vref) or not np.isfinite(target) or target <= 0:
+        raise MeasurementError("error: VREF or target is not a finite positive number")
+    return (vref - target) / target * 100.0
+
+
+def decode_code(bit_voltages, logic_high):
+    """Code from bit voltages listed MSB first; every bit must sit near a rail."""
+    code = 0
+    for voltage in bit_voltages:
+        if not np.isfinite(voltage):
+            raise MeasurementError("code: bit voltage is not finite")
+        if voltage > 0.8 * logic_high:
+            bit = 1
+        elif voltage < 0.2 * logic_high:
+            bit = 0
+        else:
+            raise MeasurementError(f"code: bit at {voltage:.3f} V is between the rails")
+        code = 2 * code + bit
+    return code
+
+
+def worst(values, limit_kind):
+    """Worst of several figures: the largest for a max limit, the smallest for a min limit."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("worst: empty or non-finite list")
+    if limit_kind == "max":
+        return max(values)
+    if limit_kind == "min":
+        return min(values)
+    raise MeasurementError(f"worst: unknown limit kind {limit_kind!r}")
+
+
+def trim_steps(codes, vref):
+    """Monotonicity, largest step and largest-to-mean step ratio of VREF against code."""
+    codes, values = _clean_pair(codes, vref, "trim")
+    if not np.allclose(np.diff(codes), 1.0):
+        raise MeasurementError("trim: codes are not consecutive")
+    steps = np.diff(values)
+    mean = (values[-1] - values[0]) / (codes[-1] - codes[0])
+    if mean <= 0:
+        raise MeasurementError("trim: VREF does not rise from the first code to the last")
+    return {
+        "monotonic": int(np.all(steps > 0)),
+        "largest_step": float(steps.max()),
+        "smallest_step": float(steps.min()),
+        "step_ratio": float(steps.max() / mean),
+    }

@@ -1,0 +1,102 @@
+"""ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})(?:\s+(?:from|to|at)=\s*{NUMBER})*\s*$")
+ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|failed!",
+                        re.IGNORECASE)
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a figure is missing from its log."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"kit not found under {root}")
+    return kit
+
+
+def target_voltage():
+    """Zero-TC target, read from the one place that holds it."""
+    text = (ROOT / "netlist" / "target.spice").read_text()
+    match = re.search(rf"^\s*\.param\s+vztc\s*=\s*({NUMBER})", text, re.MULTILINE)
+    if not match:
+        raise SimulationError("netlist/target.spice holds no .param vztc")
+    return float(match.group(1))
+
+
+def write_spiceinit(workdir):
+    osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for model in OSDI_MODELS:
+        path = osdi / model
+        if not path.is_file():
+            raise SimulationError(f"missing compiled model {path}")
+        lines.append(f"osdi {path}")
+    (Path(workdir) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, workdir, name, timeout=1800):
+    """Write and run one deck in workdir; return its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log_path = workdir / f"{name}.log"
+    print(f"running {deck}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    bad = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()} (see {log_path})")
+    return log
+
+
+def figures(log, names):
+    """Named figures printed as 'name = value'; every name must appear exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SimulationError(f"figure {match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"figures missing from the log: {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns):
+    """Numeric table written by ngspice wrdata: pairs of (scale, value) columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"table {path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError as exc:
+            raise SimulationError(f"{path}:{number}: unparsed line") from exc
+    if not rows or any(len(row) != 2 * columns for row in rows):
+        raise SimulationError(f"{path}: expected {2 * columns} columns in every row")
+    return rows

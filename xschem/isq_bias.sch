@@ -1,0 +1,257 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=pcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPDS l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=md}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pcore}
+C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
+T {S 0.1 at 12 um2: a small pcore keeps the loop time constant near 1 us} 60 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MPDC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=pcore}
+C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=pcas}
+C {lab_pin.sym} 20 -510 0 1 {name=l7 lab=md}
+C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=vdd}
+T {low-voltage cascode diode} 60 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MPAS l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -570 0 1 {name=l9 lab=ma}
+C {lab_pin.sym} 480 -600 0 0 {name=l10 lab=pcore}
+C {lab_pin.sym} 520 -630 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 520 -600 0 1 {name=l12 lab=vdd}
+T {same as MPDS} 560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -480 0 0 {name=MPAC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -450 0 1 {name=l13 lab=vg}
+C {lab_pin.sym} 480 -480 0 0 {name=l14 lab=pcas}
+C {lab_pin.sym} 520 -510 0 1 {name=l15 lab=ma}
+C {lab_pin.sym} 520 -480 0 1 {name=l16 lab=vdd}
+T {same as MPDC} 560 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MPBS l=12u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -570 0 1 {name=l17 lab=mb}
+C {lab_pin.sym} 980 -600 0 0 {name=l18 lab=pcore}
+C {lab_pin.sym} 1020 -630 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1020 -600 0 1 {name=l20 lab=vdd}
+T {4 x MPDS: four times the current into vn, whose gates load it with about 3 pF} 1060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -480 0 0 {name=MPBC l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -450 0 1 {name=l21 lab=vn}
+C {lab_pin.sym} 980 -480 0 0 {name=l22 lab=pcas}
+C {lab_pin.sym} 1020 -510 0 1 {name=l23 lab=mb}
+C {lab_pin.sym} 1020 -480 0 1 {name=l24 lab=vdd}
+T {4 x MPDC} 1060 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MN4 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l25 lab=vn}
+C {lab_pin.sym} 980 -200 0 0 {name=l26 lab=vn}
+C {lab_pin.sym} 1020 -170 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l28 lab=vss}
+T {S 40 at 4 I: weak inversion diode, ng 4} 1060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN5 l=2u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=dn5}
+C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=vn}
+C {lab_pin.sym} 20 -170 0 1 {name=l31 lab=vx}
+C {lab_pin.sym} 20 -200 0 1 {name=l32 lab=vss}
+T {S 80 at I = 2 x MN4 at a quarter of its current: vx = phi_t ln 8, ng 8} 60 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -360 0 0 {name=MN5C l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -390 0 1 {name=l33 lab=pcore}
+C {lab_pin.sym} -20 -360 0 0 {name=l34 lab=vcb}
+C {lab_pin.sym} 20 -330 0 1 {name=l35 lab=dn5}
+C {lab_pin.sym} 20 -360 0 1 {name=l36 lab=vss}
+T {cascode: holds MN5's drain near vn. With the drain on pcore, DIBL moved I by 15 % over the supply range. L 4u for gain} 60 -380 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MN2 l=3.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 1 {name=l37 lab=vg}
+C {lab_pin.sym} 480 -200 0 0 {name=l38 lab=vg}
+C {lab_pin.sym} 520 -170 0 1 {name=l39 lab=vx}
+C {lab_pin.sym} 520 -200 0 1 {name=l40 lab=vss}
+T {L 3.5u: moderate inversion, sets 100 nA at tt} 560 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=3.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l41 lab=vx}
+C {lab_pin.sym} 480 0 0 0 {name=l42 lab=vg}
+C {lab_pin.sym} 520 30 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l44 lab=vss}
+T {triode under MN2, carries 2 I; S equal to MN2} 560 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=MPOS l=20u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -570 0 1 {name=l45 lab=mo}
+C {lab_pin.sym} 1480 -600 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 1520 -630 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1520 -600 0 1 {name=l48 lab=vdd}
+T {4 unit legs as one: the output diode drives about 8 pF of unit-leg gates} 1560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=MPOC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -450 0 1 {name=l49 lab=pbias}
+C {lab_pin.sym} 1480 -480 0 0 {name=l50 lab=pcas}
+C {lab_pin.sym} 1520 -510 0 1 {name=l51 lab=mo}
+C {lab_pin.sym} 1520 -480 0 1 {name=l52 lab=vdd}
+T {cascode of the output diode, as in a unit leg} 1560 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNO l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l53 lab=dno}
+C {lab_pin.sym} 1480 -200 0 0 {name=l54 lab=vn}
+C {lab_pin.sym} 1520 -170 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1520 -200 0 1 {name=l56 lab=vss}
+T {copy of MN4: sinks 4 units from the output diode} 1560 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -360 0 0 {name=MNOC l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -390 0 1 {name=l57 lab=pbias}
+C {lab_pin.sym} 1480 -360 0 0 {name=l58 lab=vcb}
+C {lab_pin.sym} 1520 -330 0 1 {name=l59 lab=dno}
+C {lab_pin.sym} 1520 -360 0 1 {name=l60 lab=vss}
+T {cascode at the density of MN5C: MNO's drain sits near vn, as MN4's does} 1560 -380 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=MPP l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -570 0 1 {name=l61 lab=pcas}
+C {lab_pin.sym} 1980 -600 0 0 {name=l62 lab=pcas}
+C {lab_pin.sym} 2020 -630 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2020 -600 0 1 {name=l64 lab=vdd}
+T {S 1/40: VSG about 0.3 V above the unit source, keeps it saturated} 2060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MNC l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l65 lab=dnc}
+C {lab_pin.sym} 1980 -200 0 0 {name=l66 lab=vn}
+C {lab_pin.sym} 2020 -170 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 2020 -200 0 1 {name=l68 lab=vss}
+T {quarter of MN4: one unit into MPP} 2060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -360 0 0 {name=MNCC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -390 0 1 {name=l69 lab=pcas}
+C {lab_pin.sym} 1980 -360 0 0 {name=l70 lab=vcb}
+C {lab_pin.sym} 2020 -330 0 1 {name=l71 lab=dnc}
+C {lab_pin.sym} 2020 -360 0 1 {name=l72 lab=vss}
+T {cascode: keeps the MPP current, and so pcas, off the supply} 2060 -380 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -600 0 0 {name=MPES l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -570 0 1 {name=l73 lab=me}
+C {lab_pin.sym} 3480 -600 0 0 {name=l74 lab=pcore}
+C {lab_pin.sym} 3520 -630 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 3520 -600 0 1 {name=l76 lab=vdd}
+T {same as MPDS: one loop current into the cascode bias} 3560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -480 0 0 {name=MPEC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -450 0 1 {name=l77 lab=vcb}
+C {lab_pin.sym} 3480 -480 0 0 {name=l78 lab=pcas}
+C {lab_pin.sym} 3520 -510 0 1 {name=l79 lab=me}
+C {lab_pin.sym} 3520 -480 0 1 {name=l80 lab=vdd}
+T {same as MPDC} 3560 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -360 0 0 {name=MNE1 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -390 0 1 {name=l81 lab=vcb}
+C {lab_pin.sym} 3480 -360 0 0 {name=l82 lab=vcb}
+C {lab_pin.sym} 3520 -330 0 1 {name=l83 lab=vc1}
+C {lab_pin.sym} 3520 -360 0 1 {name=l84 lab=vss}
+T {same size and current as MN5C: the cascodes' VGS cancels} 3560 -380 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -200 0 0 {name=MNE2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=l85 lab=vc1}
+C {lab_pin.sym} 3480 -200 0 0 {name=l86 lab=vc1}
+C {lab_pin.sym} 3520 -170 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3520 -200 0 1 {name=l88 lab=vss}
+T {density of MN4: the cascoded drains sit at vn} 3560 -220 0 0 0.20 0.20 {}
+T {Keep a whole loop current here: with a quarter, ngspice found no operating point at slow_cold} 3560 -120 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -600 0 0 {name=MPU1 l=200u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -570 0 1 {name=l89 lab=su1}
+C {lab_pin.sym} 2480 -600 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 2520 -630 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 2520 -600 0 1 {name=l92 lab=vdd}
+T {stack of 3, L 200u each: always-on pull-up of st, under MNK's 2 I at 3.6 V and slow_cold} 2560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -480 0 0 {name=MPU2 l=200u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -450 0 1 {name=l93 lab=su2}
+C {lab_pin.sym} 2480 -480 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 2520 -510 0 1 {name=l95 lab=su1}
+C {lab_pin.sym} 2520 -480 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -360 0 0 {name=MPU3 l=200u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 1 {name=l97 lab=st}
+C {lab_pin.sym} 2480 -360 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 2520 -390 0 1 {name=l99 lab=su2}
+C {lab_pin.sym} 2520 -360 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNK l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 1 {name=l101 lab=st}
+C {lab_pin.sym} 2480 0 0 0 {name=l102 lab=vn}
+C {lab_pin.sym} 2520 30 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 2520 0 0 1 {name=l104 lab=vss}
+T {half of MN4: sinks 2 I, releases st once the loop runs above about a quarter of its current} 2560 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 200 0 0 {name=CST model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 170 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 2500 230 0 0 {name=l106 lab=st}
+T {about 50 fF: lifts st during a fast ramp; a larger kick overshoots the loop} 2530 180 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -600 0 0 {name=MNS1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -630 0 1 {name=l107 lab=pcore}
+C {lab_pin.sym} 2980 -600 0 0 {name=l108 lab=st}
+C {lab_pin.sym} 3020 -570 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 3020 -600 0 1 {name=l110 lab=vss}
+T {start-up: pulls pcore low while the loop is off} 3060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -400 0 0 {name=MNS2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -430 0 1 {name=l111 lab=pcas}
+C {lab_pin.sym} 2980 -400 0 0 {name=l112 lab=st}
+C {lab_pin.sym} 3020 -370 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 3020 -400 0 1 {name=l114 lab=vss}
+T {start-up: pulls pcas low, the cascodes block otherwise} 3060 -420 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=MNS3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 1 {name=l115 lab=pbias}
+C {lab_pin.sym} 2980 -200 0 0 {name=l116 lab=st}
+C {lab_pin.sym} 3020 -170 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 3020 -200 0 1 {name=l118 lab=vss}
+T {start-up: pulls pbias low, MNO alone slews it for 20 us at slow_cold} 3060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l119 lab=pbias}
+C {lab_pin.sym} 0 430 0 0 {name=l120 lab=vss}
+T {estimated wire load} 30 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 150 370 0 0 {name=l121 lab=pcas}
+C {lab_pin.sym} 150 430 0 0 {name=l122 lab=vss}
+T {estimated wire load} 180 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 370 0 0 {name=l123 lab=pcore}
+C {lab_pin.sym} 300 430 0 0 {name=l124 lab=vss}
+T {estimated wire load} 330 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 450 370 0 0 {name=l125 lab=vg}
+C {lab_pin.sym} 450 430 0 0 {name=l126 lab=vss}
+T {estimated wire load} 480 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l127 lab=vx}
+C {lab_pin.sym} 600 430 0 0 {name=l128 lab=vss}
+T {estimated wire load} 630 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 750 370 0 0 {name=l129 lab=vn}
+C {lab_pin.sym} 750 430 0 0 {name=l130 lab=vss}
+T {estimated wire load} 780 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 370 0 0 {name=l131 lab=st}
+C {lab_pin.sym} 900 430 0 0 {name=l132 lab=vss}
+T {estimated wire load} 930 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1050 370 0 0 {name=l133 lab=md}
+C {lab_pin.sym} 1050 430 0 0 {name=l134 lab=vss}
+T {estimated wire load} 1080 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l135 lab=ma}
+C {lab_pin.sym} 1200 430 0 0 {name=l136 lab=vss}
+T {estimated wire load} 1230 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1350 400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1350 370 0 0 {name=l137 lab=mb}
+C {lab_pin.sym} 1350 430 0 0 {name=l138 lab=vss}
+T {estimated wire load} 1380 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 0 {name=l139 lab=mo}
+C {lab_pin.sym} 1500 430 0 0 {name=l140 lab=vss}
+T {estimated wire load} 1530 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1650 400 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1650 370 0 0 {name=l141 lab=vcb}
+C {lab_pin.sym} 1650 430 0 0 {name=l142 lab=vss}
+T {estimated wire load} 1680 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l143 lab=vc1}
+C {lab_pin.sym} 1800 430 0 0 {name=l144 lab=vss}
+T {estimated wire load} 1830 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 1950 400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1950 370 0 0 {name=l145 lab=me}
+C {lab_pin.sym} 1950 430 0 0 {name=l146 lab=vss}
+T {estimated wire load} 1980 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 370 0 0 {name=l147 lab=dn5}
+C {lab_pin.sym} 2100 430 0 0 {name=l148 lab=vss}
+T {estimated wire load} 2130 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2250 400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2250 370 0 0 {name=l149 lab=dno}
+C {lab_pin.sym} 2250 430 0 0 {name=l150 lab=vss}
+T {estimated wire load} 2280 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 370 0 0 {name=l151 lab=dnc}
+C {lab_pin.sym} 2400 430 0 0 {name=l152 lab=vss}
+T {estimated wire load} 2430 380 0 0 0.20 0.20 {}
+T {CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with timestep too small on md during the 1 ms ramp at slow_cold} 0 520 0 0 0.20 0.20 {}
+T {Generated by xschem/generate_bias_cells.py} -400 -520 0 0 0.30 0.30 {}

@@ -1,0 +1,13 @@
+# ptat_stage: step and slope
+
+## What was seen
+
+With K2 built from seven diode units over two output units (K2 = 3.5, K1 = 1), the ptat_stage bench at tt gives a step of 82.4 mV at 27 C and a slope of 218 uV/K from -40 to 125 C. A pure PTAT step of 82.4 mV would have a slope of 274 uV/K. A step of 60 to 75 mV, as the weak-inversion estimate suggests, gives only 160 to 195 uV/K.
+
+## Cause
+
+M12 runs at an inversion level near 2 and M11 near 7, so the step is n phi_t times the difference of the ACM inversion functions, not n phi_t ln(K1 K2). The bench tail is a fixed 0.6 uA, while the specific current of the hv PMOS rises with temperature, so both inversion levels fall as the die heats and the step grows less than PTAT. The hv PMOS slope factor is also about 1.54, not 1.3.
+
+## Fix
+
+The unit count is chosen from the measured slope, not from the step. The slope changes by about 22 to 26 uV/K for each diode unit added near seven units. When isq_bias exists, the stage bench should be rerun on it, because a tail that tracks the specific current moves the slope toward the step divided by T.
