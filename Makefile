@@ -33,10 +33,14 @@ $(COSIM): rtl/sar_trim.sv rtl/sar_trim_cosim.v
 	cd $(dir $@) && ngspice vlnggen sar_trim_cosim.v sar_trim.sv
 	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
 
-.PHONY: test trim
-test:
+.PHONY: setup test trim
+setup:
+	bash scripts/setup.sh
+
+test: setup
 	python3 -m pytest -q tests
 
 # Run the typical trim search and print the code and trimmed VREF
-trim: all
+trim: setup
+	$(MAKE) all
 	signoff sim signoff/rumtrimref.toml search --corner tt --samples 0

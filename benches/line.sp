@@ -23,7 +23,7 @@ cload VREF 0 1p
 
 .control
 save VREF
-dc vvdd 2.2 3.6 0.05
+dc vvdd 3.6 2.2 -0.05
 wrdata line.dat v(VREF)
 .endc
 .end

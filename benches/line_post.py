@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rumtrim import measure, spice
 
-rows = spice.read_table(Path(os.environ["SIGNOFF_DIR"]) / "line.dat", 1)
+rows = sorted(spice.read_table(Path(os.environ["SIGNOFF_DIR"]) / "line.dat", 1))
 supply = [row[0] for row in rows]
 vref = [row[1] for row in rows]
 print(f"vref_line_min_mv = {min(vref) * 1e3:.3f}")

@@ -25,16 +25,17 @@ vcmp_en CMP_EN 0 0
 xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref
 cload VREF 0 1p
 
-* final value from an operating point, then the ramp, at codes 0 and 31
+* Take the final value from operating points stepped down from 125 C and read at the corner's
+* temperature, because an operating point found from scratch when cold can land on a false state.
 .control
 save VREF
-op
+dc temp 125 -40 -5
 wrdata startup_op_code0.dat v(VREF)
 tran 50n 150u
 wrdata startup_code0.dat v(VREF)
 alterparam fuse_level=1
 reset
-op
+dc temp 125 -40 -5
 wrdata startup_op_code31.dat v(VREF)
 tran 50n 150u
 wrdata startup_code31.dat v(VREF)

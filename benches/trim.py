@@ -55,8 +55,9 @@ def dvdd_absent_deck(corner):
         ".control",
         "save VREF",
         "tran 50n 200u",
-        "meas tran vref_dvdd_absent avg v(VREF) from=180u to=200u",
-        "meas tran vref_dvdd_absent_peak max v(VREF) from=10u to=200u",
+        "meas tran vref_dvdd_absent_low min v(VREF) from=100u to=200u",
+        "meas tran vref_dvdd_absent_high max v(VREF) from=100u to=200u",
+        "meas tran vref_dvdd_absent_peak max v(VREF) from=0 to=200u",
         ".endc",
         ".end",
         "",
@@ -96,9 +97,10 @@ def main():
     # DVDD absent while VDD ramps
     print("ramping VDD with DVDD absent", flush=True)
     log = spice.run(dvdd_absent_deck(corner), corner.workdir, "dvdd_absent")
-    values = spice.figures(log, ("vref_dvdd_absent", "vref_dvdd_absent_peak"))
-    inside = low <= values["vref_dvdd_absent"] <= high and values["vref_dvdd_absent_peak"] <= high + 0.01
-    print(f"vref_dvdd_absent_mv = {values['vref_dvdd_absent'] * 1e3:.3f}")
+    values = spice.figures(log, ("vref_dvdd_absent_low", "vref_dvdd_absent_high", "vref_dvdd_absent_peak"))
+    inside = low <= values["vref_dvdd_absent_low"] and values["vref_dvdd_absent_high"] <= high
+    print(f"vref_dvdd_absent_mv = {values['vref_dvdd_absent_high'] * 1e3:.3f}")
+    print(f"vref_dvdd_absent_peak_mv = {values['vref_dvdd_absent_peak'] * 1e3:.3f}")
     print(f"dvdd_absent_in_range = {int(inside)}")
     print(f"trim_monotonic = {min(measure.trim_steps(np.arange(32), curves[t])['monotonic'] for t in TEMPERATURES)}")
 

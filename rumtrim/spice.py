@@ -12,6 +12,10 @@ ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|simulation\(s\) aborted|timestep
                         re.IGNORECASE)
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# Let the transient fallback of the operating point run for 500 us. The default of 10 us
+# stops before the bias loop has settled at slow_cold and leaves a false state.
+OPTRAN = "optran 1 1 1 1u 500u 0"
+
 
 class SimulationError(RuntimeError):
     """ngspice failed, or a figure is missing from its log."""
@@ -36,7 +40,7 @@ def target_voltage():
 
 def write_spiceinit(workdir):
     osdi = pdk_root() / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", OPTRAN]
     for model in OSDI_MODELS:
         path = osdi / model
         if not path.is_file():

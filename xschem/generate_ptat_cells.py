@@ -71,8 +71,8 @@ def symbol(path, ports, right):
 
 
 PAIR_W, PAIR_L = "30u", "13u"
-STAGE_UNITS = (9, 5)
-TRIM_FINGERS = (7, 4)
+STAGE_UNITS = (10, 6)
+TRIM_FINGERS = (9, 5)
 TAIL_LEGS = 6
 UNIT_W, UNIT_L = "4u", "25u"
 OUTPUT_CAP_SIDE = "36.5u"
@@ -104,7 +104,7 @@ def ptat_stage(root, diode_units, output_units):
     sheet.cap("cap_cpara", "CW3", 600, 300, "mirror", "vss", "model=cparasitic C=15f", "estimated wire load, spans the mirror")
     sheet.cap("cap_cpara", "CW4", 600, 450, "vout", "vss", "model=cparasitic C=10f", "estimated wire load")
     sheet.cap("cap_cmim", "CC1", 800, 450, "vout", "vss", f"model=cap_cmim w={OUTPUT_CAP_SIDE} l={OUTPUT_CAP_SIDE} m=1",
-              "2 pF MIM: output pole dominant, below the pole of the common node")
+              "2 pF MIM: makes the output pole dominant, crossover near 200 kHz")
     sheet.ports(["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb"])
     sheet.write(f"{root}/xschem/ptat_stage.sch")
     symbol(f"{root}/xschem/ptat_stage.sym", ["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb"], ["vout"])

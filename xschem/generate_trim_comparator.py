@@ -40,6 +40,7 @@ DEVICES = [
     ("MNQ", "n", "q", "qb", "vss", "vss", "1u", "1u", 1, "hold latch"),
     ("MPQB", "p", "qb", "q", "vdd", "vdd", "0.5u", "4u", 1, "hold latch pull-up: weak, loses to set"),
     ("MNQB", "n", "qb", "q", "vss", "vss", "1u", "1u", 1, "hold latch"),
+    ("MNQR", "n", "q", "enb_h", "vss", "vss", "1u", "0.5u", 1, "clears the hold latch while off, so it has one state without dvdd"),
     ("MNS1", "n", "qb", "b1", "vss", "vss", "4u", "0.5u", 1, "set: off while b1 is reset, wins at 0.8 V"),
     ("MNR1", "n", "q", "b2", "vss", "vss", "4u", "0.5u", 1, "reset: off while b2 is reset, wins at 0.8 V"),
     # input switch, closed after the first clock edge
@@ -59,6 +60,8 @@ DEVICES = [
     ("MNLS2", "n", "conn_h", "connb_l", "vss", "vss", "4u", "0.5u", 1, "shifter pull-down: wins at 1.08 V gate"),
     ("MPLS1", "p", "connb_h", "conn_h", "vdd", "vdd", "0.5u", "4u", 1, "shifter pull-up: weak, rises after the other side falls"),
     ("MPLS2", "p", "conn_h", "connb_h", "vdd", "vdd", "0.5u", "4u", 1, "shifter pull-up: weak, rises after the other side falls"),
+    ("MPKS", "p", "connb_h", "en_h", "vdd", "vdd", "0.5u", "4u", 1, "keeper: MSH closed while off, also without dvdd"),
+    ("MNKS", "n", "conn_h", "enb_h", "vss", "vss", "1u", "0.5u", 1, "keeper: MSC open while off, also without dvdd"),
     # en inverter at dvdd
     ("MPEI", "p", "enb_l", "en", "dvdd", "dvdd", "2u", "0.5u", 1, "dvdd inverter"),
     ("MNEI", "n", "enb_l", "en", "vss", "vss", "1u", "0.5u", 1, "dvdd inverter"),
@@ -74,6 +77,8 @@ DEVICES = [
     ("MNLE2", "n", "en_h", "enb_l", "vss", "vss", "4u", "0.5u", 1, "shifter pull-down: wins at 1.08 V gate"),
     ("MPLE1", "p", "enb_h", "en_h", "vdd", "vdd", "0.5u", "4u", 1, "shifter pull-up: weak"),
     ("MPLE2", "p", "en_h", "enb_h", "vdd", "vdd", "0.5u", "4u", 1, "shifter pull-up: weak"),
+    ("MPKE", "p", "enb_h", "pbias", "vdd", "vdd", "0.5u", "20u", 1, "keeper 25 nA: off when dvdd is absent"),
+    ("MNKE", "n", "en_h", "enb_h", "vss", "vss", "1u", "0.5u", 1, "keeper: en_h low while enb_h is high"),
     # clock level shifter
     ("MNLC1", "n", "rstb_h", "clkg_l", "vss", "vss", "4u", "0.5u", 1, "shifter pull-down: wins at 1.08 V gate"),
     ("MNLC2", "n", "rst_h", "clkgb_l", "vss", "vss", "4u", "0.5u", 1, "shifter pull-down: wins at 1.08 V gate"),

@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Error model bench"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rumtrim import decks, model, spice
+from rumtrim.benchenv import BenchSetupError, Corner
+from rumtrim.measure import MeasurementError
+from trim import code_sources
+from zero_tc import sweep_deck as top_sweep_deck
+
+TEMPERATURE_STEP = 5
+NOMINAL = 27
+HOT = 125
+DELVTO_STEP = 1e-3
+SAMPLES = 1000
+SEED = 1
+STAGES = 3
+
+# Offset sigma of the trim comparator, from its own offset bench at tt on the schematic.
+COMPARATOR_SIGMA = 0.252e-3
+
+MISMATCH_LIBRARIES = ("sg13g2_moshv_mismatch.lib", "sg13g2_moslv_mismatch.lib")
+
+
+# Netlist reading
+
+def read_subcircuits(path):
+    """{subcircuit: {instance: (nodes, model, parameters)}} of the cells' netlist."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current[keyword] = (positional[:-1], positional[-1], parameters)
+    return cells
+
+
+def size_um(value):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    value = value.strip().lower()
+    if value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]]
+    return float(value) * 1e6
+
+
+def pelgrom_coefficients():
+    """AVT in V um of every MOS model, from the kit's mismatch parameters."""
+    folder = spice.pdk_root() / "libs.tech" / "ngspice" / "models"
+    coefficients = {}
+    for library in MISMATCH_LIBRARIES:
+        text = (folder / library).read_text()
+        for kind, value in re.findall(r"(?im)^\.param\s+sg13g2_(\w+?)_delvto_mm\s*=\s*(\S+)", text):
+            coefficients[f"sg13_{kind.lower()}"] = float(value)
+    if not coefficients:
+        raise spice.SimulationError("no delvto mismatch parameter found in the kit")
+    return coefficients
+
+
+def mirror_devices(cell, node="mirror"):
+    """The pair and every device whose gate is the mirror node."""
+    chosen = [name for name, (nodes, _, _) in cell.items() if nodes[1] == node]
+    return ["xm11", "xm12"] + sorted(chosen)
+
+
+def log_ratio(cell, levels):
+    """ln(K1 K2): K1 from the pair's W/L, K2 from the conducting widths of the two mirror sides."""
+    def aspect(name):
+        _, _, parameters = cell[name]
+        return size_um(parameters["w"]) / size_um(parameters["l"])
+
+    def conducting(source):
+        if source in ("vss", "0"):
+            return True
+        switches = [nodes for nodes, _, _ in cell.values() if nodes[0] == source]
+        return any(levels.get(nodes[1], False) and conducting(nodes[2]) for nodes in switches)
+
+    diode = output = 0.0
+    for name in mirror_devices(cell)[2:]:
+        nodes, _, parameters = cell[name]
+        if not conducting(nodes[2]):
+            continue
+        if nodes[0] == "mirror":
+            diode += size_um(parameters["w"])
+        else:
+            output += size_um(parameters["w"])
+    if diode <= 0 or output <= 0:
+        raise spice.SimulationError("a mirror side carries no device")
+    return math.log(aspect("xm12") / aspect("xm11") * diode / output)
+
+
+def trim_levels(code, half=False):
+    levels = {"vdd": True, "half": half, "halfb": not half}
+    for bit in range(model.TRIM_BITS):
+        levels[f"trim{bit}"] = bool((code >> bit) & 1)
+        levels[f"trimb{bit}"] = not levels[f"trim{bit}"]
+    return levels
+
+
+# Block circuits
+
+def bias_lines(corner):
+    return [
+        f"vvdd VDD 0 {corner.vdd:g}",
+        f"vdvdd DVDD 0 {corner.dvdd:g}",
+        "xbias VDD 0 pbias pcas isq_bias",
+    ]
+
+
+def junction_lines(corner):
+    return bias_lines(corner) + [
+        "xjunction VDD 0 pbias pcas vbe ctat_junction",
+        "xdivider vbe vdiv 0 vdiv",
+    ]
+
+
+def stage_lines(corner, input_expression):
+    return bias_lines(corner) + [
+        f"bvin vin 0 v = {input_expression}",
+        "xstage VDD 0 pbias pcas vin vout vout ptat_stage",
+        "xload VDD 0 pbias pcas vout vload vload ptat_stage",
+    ]
+
+
+def trim_lines(corner, input_expression, trim_sources):
+    return bias_lines(corner) + [
+        f"bvin vin 0 v = {input_expression}",
+        "vtrim_pin VTRIM 0 {vztc}",
+        *trim_sources,
+        "xtrim VDD 0 DVDD pbias pcas vin VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF ptat_trim_stage",
+        "xcomparator VDD 0 DVDD pbias pcas VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator",
+        "cload VREF 0 1p",
+    ]
+
+
+def temperature_expression(junction, divider, stage=None, extra_steps=0.0, offset=0.0):
+    """Model voltage as a B-source expression of temper."""
+    kelvin = f"(temper + {model.KELVIN})"
+    thermal = f"({model.BOLTZMANN / model.CHARGE:.9e} * {kelvin})"
+    vbe = (f"({junction.vg0:.9g} - ({junction.vg0:.9g} - {junction.vbe0:.9g}) * {kelvin} / {model.T0}"
+           f" - ({junction.eta:.9g} - 1) * {thermal} * ln({kelvin} / {model.T0}))")
+    dt = f"(temper - {model.T_NOMINAL})"
+    r0, r1, r2 = divider.coefficients
+    expression = f"({r0:.9g} + {r1:.9g} * {dt} + {r2:.9g} * {dt} * {dt}) * {vbe}"
+    if stage is not None and extra_steps:
+        slope_factor = " + ".join(" * ".join([f"{c:.9g}"] + [dt] * power)
+                                  for power, c in enumerate(stage.coefficients))
+        expression += f" + {extra_steps:g} * ({slope_factor}) * {thermal} * {stage.log_ratio:.9g}"
+    if offset:
+        expression += f" + {offset:.9g}"
+    return expression
+
+
+# Decks
+
+def sweep_deck(corner, title, circuit, probes, table):
+    lines = decks.preamble(title, corner) + circuit + [
+        ".control",
+        "save " + " ".join(probes),
+        f"dc temp {HOT} {model.T_LOW:g} -{TEMPERATURE_STEP}",
+        f"wrdata {table} " + " ".join(probes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def code_deck(corner, title, circuit, table, temperature):
+    lines = decks.preamble(title, corner, temperature) + circuit + [
+        ".control",
+        "save v(VREF)",
+        "dc vcode 0 31 1",
+        f"wrdata {table} v(VREF)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def sensitivity_deck(corner, title, circuit, output, devices, temperature):
+    """Central differences of the output against each device's delvto."""
+    lines = decks.preamble(title, corner, temperature) + circuit + [".control", f"save {output}"]
+    for index, (path, kind) in enumerate(devices):
+        parameter = f"@n.{path}.n{kind}[delvto]"
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            lines += [
+                f"alter {parameter} = {sign * DELVTO_STEP:g}",
+                "op",
+                f"let {label}_{index} = {output}",
+                f"print {label}_{index}",
+            ]
+        lines.append(f"alter {parameter} = 0")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_sweep(corner, name, text, columns):
+    spice.run(text, corner.workdir, name)
+    rows = spice.read_table(corner.workdir / f"{name}.dat", columns)
+    temps = np.array([row[0] for row in rows])
+    values = np.array([[row[2 * k + 1] for k in range(columns)] for row in rows])
+    return temps, values
+
+
+def run_codes(corner, name, text):
+    spice.run(text, corner.workdir, name)
+    rows = sorted(spice.read_table(corner.workdir / f"{name}.dat", 1))
+    codes = [round(row[0]) for row in rows]
+    if codes != list(range(2 ** model.TRIM_BITS)):
+        raise spice.SimulationError(f"{name}: code sweep is incomplete")
+    return np.array([row[1] for row in rows])
+
+
+def measure_sensitivities(corner, name, circuit, output, devices):
+    """{temperature: [dV/d delvto]} at 27 C and at the hot end."""
+    found = {}
+    for temperature in (NOMINAL, HOT):
+        deck_name = f"{name}_{temperature}"
+        log = spice.run(sensitivity_deck(corner, f"{name} delvto sensitivity at {temperature} C", circuit,
+                                         output, devices, temperature), corner.workdir, deck_name)
+        if re.search(r"transient op", log, re.IGNORECASE):
+            raise spice.SimulationError(f"{deck_name}: an operating point needed the transient fallback")
+        labels = [f"{label}_{index}" for index in range(len(devices)) for label in ("plus", "minus")]
+        values = spice.figures(log, labels)
+        found[temperature] = [(values[f"plus_{k}"] - values[f"minus_{k}"]) / (2 * DELVTO_STEP)
+                              for k in range(len(devices))]
+    return found
+
+
+def make_devices(cell, names, sensitivities, coefficients, instance_prefixes):
+    devices = []
+    for index, name in enumerate(names):
+        _, kind, parameters = cell[name]
+        area = size_um(parameters["w"]) * size_um(parameters["l"])
+        for instance in instance_prefixes:
+            devices.append(model.Device(f"{instance}.{name}", coefficients[kind], area,
+                                        sensitivities[NOMINAL][index], sensitivities[HOT][index]))
+    return devices
+
+
+def main():
+    corner = Corner.from_environment()
+    target = spice.target_voltage()
+    cells = read_subcircuits(corner.netlist)
+    coefficients = pelgrom_coefficients()
+    print(f"model at {corner.name}, VDD {corner.vdd:g} V, target {target:.4f} V", flush=True)
+
+    # Fit junction and divider
+    print("junction and divider over temperature", flush=True)
+    temps, values = run_sweep(corner, "block_junction",
+                              sweep_deck(corner, "junction and divider over temperature", junction_lines(corner),
+                                         ["v(vbe)", "v(vdiv)"], "block_junction.dat"), 2)
+    junction = model.JunctionFit.fit(temps, values[:, 0])
+    divider = model.RatioFit.fit(temps, values[:, 0], values[:, 1])
+    vdiv_27 = float(divider(model.T_NOMINAL) * junction(model.T_NOMINAL))
+    print(f"vg0_v = {junction.vg0:.5f}")
+    print(f"vbe0_v = {junction.vbe0:.5f}")
+    print(f"eta = {junction.eta:.4f}")
+    print(f"vbe_fit_residual_uv = {junction.residual * 1e6:.2f}")
+    print(f"divider_ratio_27c = {divider.coefficients[0]:.5f}")
+    print(f"divider_fit_residual_uv = {divider.residual * 1e6:.2f}")
+
+    # Fit one chain stage near the middle of the chain
+    step_share = (target - vdiv_27) / (STAGES + 1)
+    stage_input = temperature_expression(junction, divider, offset=step_share)
+    stage_circuit = stage_lines(corner, stage_input)
+    print("chain stage over temperature", flush=True)
+    temps, values = run_sweep(corner, "block_stage",
+                              sweep_deck(corner, "chain stage over temperature", stage_circuit,
+                                         ["v(vin)", "v(vout)"], "block_stage.dat"), 2)
+    stage_cell = cells["ptat_stage"]
+    stage = model.StepFit.fit(temps, values[:, 1] - values[:, 0], log_ratio(stage_cell, {}))
+    print(f"stage_n0 = {stage.n0:.4f}")
+    print(f"stage_n_hot = {float(stage.slope_factor(HOT)):.4f}")
+    print(f"stage_n_cold = {float(stage.slope_factor(model.T_LOW)):.4f}")
+    print(f"stage_step_27c_mv = {float(stage(model.T_NOMINAL)) * 1e3:.3f}")
+    print(f"stage_fit_residual_uv = {stage.residual * 1e6:.2f}")
+
+    # Fit the trim stage at midscale and its code steps
+    trim_input = temperature_expression(junction, divider, stage, extra_steps=STAGES)
+    trim_cell = cells["ptat_trim_stage"]
+    print("trim stage over temperature at midscale", flush=True)
+    temps, values = run_sweep(corner, "block_trim",
+                              sweep_deck(corner, "trim stage over temperature",
+                                         trim_lines(corner, trim_input,
+                                                    decks.static_trim_sources(model.MIDSCALE, corner.dvdd)),
+                                         ["v(vin)", "v(VREF)"], "block_trim.dat"), 2)
+    trim_stage = model.StepFit.fit(temps, values[:, 1] - values[:, 0],
+                                   log_ratio(trim_cell, trim_levels(model.MIDSCALE)))
+    print(f"trim_stage_n0 = {trim_stage.n0:.4f}")
+    print(f"trim_stage_step_27c_mv = {float(trim_stage(model.T_NOMINAL)) * 1e3:.3f}")
+    print(f"trim_stage_fit_residual_uv = {trim_stage.residual * 1e6:.2f}")
+
+    sweeps = {}
+    for label, temperature, half in (("cold", NOMINAL, False), ("hot", HOT, False), ("half", NOMINAL, True)):
+        print(f"trim codes at {temperature} C{' with the half step' if half else ''}", flush=True)
+        circuit = trim_lines(corner, trim_input, code_sources(corner.dvdd, half))
+        sweeps[label] = run_codes(corner, f"block_codes_{label}",
+                                  code_deck(corner, f"trim codes at {temperature} C", circuit,
+                                            f"block_codes_{label}.dat", temperature))
+    trim = model.TrimFit.fit(sweeps["cold"], sweeps["hot"], sweeps["half"], hot=HOT)
+    print(f"trim_step_27c_mv = {trim.mean_step(model.T_NOMINAL) * 1e3:.4f}")
+    print(f"trim_step_hot_mv = {trim.mean_step(HOT) * 1e3:.4f}")
+    print(f"half_step_27c_mv = {float(np.mean(trim.half_drop)) * 1e3:.4f}")
+
+    reference = model.ReferenceModel(junction, divider, (stage,) * STAGES, trim_stage, trim)
+    print(f"model_vref_27c_code16_mv = {float(reference.vref(model.T_NOMINAL)) * 1e3:.3f}")
+    flattest, drift = model.flattest_code(reference)
+    print(f"model_flattest_code = {flattest}")
+    print(f"model_flattest_drift_ppm = {drift:.3f}")
+    print(f"model_flattest_vref_27c_mv = {float(reference.vref(model.T_NOMINAL, flattest)) * 1e3:.3f}")
+
+    # Measure delvto sensitivities
+    print("divider sensitivities", flush=True)
+    divider_names = sorted(name for name, (_, kind, _) in cells["vdiv"].items() if kind.startswith("sg13_"))
+    divider_sens = measure_sensitivities(
+        corner, "mismatch_divider", junction_lines(corner), "v(vdiv)",
+        [(f"xdivider.{name}", cells["vdiv"][name][1]) for name in divider_names])
+    print("chain stage sensitivities", flush=True)
+    stage_names = mirror_devices(stage_cell)
+    stage_sens = measure_sensitivities(
+        corner, "mismatch_stage", stage_circuit, "v(vout)",
+        [(f"xstage.{name}", stage_cell[name][1]) for name in stage_names])
+    # Take the trim stage's sensitivities at midscale. A segment that midscale switches off shows
+    # none, so the model carries the midscale weights to every trimmed code.
+    print("trim stage sensitivities", flush=True)
+    trim_names = mirror_devices(trim_cell)
+    trim_sens = measure_sensitivities(
+        corner, "mismatch_trim",
+        trim_lines(corner, trim_input, decks.static_trim_sources(model.MIDSCALE, corner.dvdd)), "v(VREF)",
+        [(f"xtrim.{name}", trim_cell[name][1]) for name in trim_names])
+
+    devices = make_devices(cells["vdiv"], divider_names, divider_sens, coefficients, ["xdivider"])
+    devices += make_devices(stage_cell, stage_names, stage_sens, coefficients,
+                            [f"xstage{k + 1}" for k in range(STAGES)])
+    devices += make_devices(trim_cell, trim_names, trim_sens, coefficients, ["xstage4"])
+    groups = {}
+    for device in devices:
+        block = device.name.split(".")[0]
+        groups[block] = groups.get(block, 0.0) + (device.sigma * device.sensitivity_cold) ** 2
+    for block, variance in groups.items():
+        print(f"  {block}: {math.sqrt(variance) * 1e3:.3f} mV sigma at VREF, 27 C")
+    print(f"mismatch_devices = {len(devices)}")
+
+    # Compare with the whole reference
+    print("whole reference over temperature at midscale", flush=True)
+    spice.run(top_sweep_deck(corner, model.MIDSCALE), corner.workdir, f"sweep_code{model.MIDSCALE}")
+    rows = spice.read_table(corner.workdir / f"sweep_code{model.MIDSCALE}.dat", 1)
+    top_temps, top_vref = model.clean_sweep([row[0] for row in rows], [row[1] for row in rows], "whole reference")
+    agreement = model.agreement(reference, top_temps, top_vref)
+    top_27 = float(np.interp(model.T_NOMINAL, top_temps, top_vref))
+    print(f"transistor_vref_27c_code16_mv = {top_27 * 1e3:.3f}")
+    print(f"model_offset_27c_mv = {(float(reference.vref(model.T_NOMINAL)) - top_27) * 1e3:.3f}")
+    print(f"agreement_mv = {agreement * 1e3:.4f}")
+
+    # Trim the mismatch samples
+    print(f"trim yield over {SAMPLES} samples, seed {SEED}", flush=True)
+    result = model.trim_yield(reference, devices, target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    print(f"pretrim_sigma_mv = {result.pretrim_sigma * 1e3:.4f}")
+    print(f"code_min = {int(result.codes.min())}")
+    print(f"code_max = {int(result.codes.max())}")
+    print(f"worst_drift_ppm = {result.worst_drift:.3f}")
+    print(f"median_drift_ppm = {float(np.median(result.drifts)):.3f}")
+    print(f"yield_pct = {result.yield_pct:.2f}")
+
+    # Repeat the yield with the model's own zero-TC VREF as the tester's target
+    flattest_target = float(reference.vref(model.T_NOMINAL, flattest))
+    again = model.trim_yield(reference, devices, flattest_target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    print(f"yield_at_flattest_target_pct = {again.yield_pct:.2f}")
+    print(f"worst_drift_at_flattest_target_ppm = {again.worst_drift:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, BenchSetupError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,306 @@
+"""Error model of the reference"""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from .measure import MeasurementError, box_drift_ppm
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+T_NOMINAL = 27.0
+T0 = T_NOMINAL + KELVIN
+T_LOW = -40.0
+T_HIGH = 125.0
+TRIM_BITS = 5
+MIDSCALE = 16
+DRIFT_LIMIT_PPM = 75.0
+MIN_POINTS = 8
+
+
+class ModelError(MeasurementError):
+    """A sweep that cannot be fitted, or a fit that did not converge."""
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (np.asarray(temp_c, dtype=float) + KELVIN) / CHARGE
+
+
+def clean_sweep(temps_c, values, name, low=T_LOW, high=T_HIGH, points=MIN_POINTS):
+    """Temperature sweep sorted upwards; refuses short, non-finite or narrow sweeps."""
+    temps = np.asarray(temps_c, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temps.ndim != 1 or temps.shape != values.shape[:1]:
+        raise ModelError(f"{name}: temperatures and values differ in length")
+    if temps.size < points:
+        raise ModelError(f"{name}: {temps.size} points, at least {points} needed")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise ModelError(f"{name}: non-finite value in the sweep")
+    order = np.argsort(temps)
+    temps, values = temps[order], values[order]
+    if np.any(np.diff(temps) <= 0):
+        raise ModelError(f"{name}: a temperature appears twice")
+    if temps[0] > low + 1e-6 or temps[-1] < high - 1e-6:
+        raise ModelError(f"{name}: sweep {temps[0]:g} to {temps[-1]:g} C does not cover {low:g} to {high:g} C")
+    return temps, values
+
+
+# Junction
+
+def vbe_equation(temp_c, vg0, vbe0, eta):
+    """VBE(T) = VG0 - (VG0 - VBE0) T/T0 - (eta - 1) phi_t ln(T/T0)"""
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    return vg0 - (vg0 - vbe0) * kelvin / T0 - (eta - 1) * thermal_voltage(temp_c) * np.log(kelvin / T0)
+
+
+@dataclass(frozen=True)
+class JunctionFit:
+    vg0: float
+    vbe0: float
+    eta: float
+    residual: float
+
+    @classmethod
+    def fit(cls, temps_c, vbe):
+        temps, vbe = clean_sweep(temps_c, vbe, "vbe")
+        start = (1.2, float(np.interp(T_NOMINAL, temps, vbe)), 3.0)
+        try:
+            params, _ = curve_fit(vbe_equation, temps, vbe, p0=start)
+        except (RuntimeError, ValueError) as exc:
+            raise ModelError(f"vbe: fit failed ({exc})") from exc
+        if not np.all(np.isfinite(params)):
+            raise ModelError("vbe: fit gave non-finite parameters")
+        residual = float(np.max(np.abs(vbe_equation(temps, *params) - vbe)))
+        return cls(*(float(p) for p in params), residual)
+
+    def __call__(self, temp_c):
+        return vbe_equation(temp_c, self.vg0, self.vbe0, self.eta)
+
+
+# Divider ratio
+
+@dataclass(frozen=True)
+class RatioFit:
+    """r(T) = r0 + r1 (T - 27) + r2 (T - 27)^2"""
+
+    coefficients: tuple
+    residual: float
+
+    @classmethod
+    def fit(cls, temps_c, vin, vout, order=2):
+        temps, vin = clean_sweep(temps_c, vin, "divider input")
+        _, vout = clean_sweep(temps_c, vout, "divider output")
+        if np.any(vin <= 0):
+            raise ModelError("divider: input is not positive")
+        ratio = vout / vin
+        coefficients = np.polyfit(temps - T_NOMINAL, ratio, order)[::-1]
+        fitted = np.polynomial.polynomial.polyval(temps - T_NOMINAL, coefficients)
+        return cls(tuple(float(c) for c in coefficients), float(np.max(np.abs(fitted - ratio) * vin)))
+
+    def __call__(self, temp_c):
+        return np.polynomial.polynomial.polyval(np.asarray(temp_c, dtype=float) - T_NOMINAL, self.coefficients)
+
+
+# PTAT step of one pair
+
+@dataclass(frozen=True)
+class StepFit:
+    """dV(T) = n(T) phi_t ln(K1 K2), with n(T) = n0 + n1 (T - 27) + n2 (T - 27)^2"""
+
+    coefficients: tuple
+    log_ratio: float
+    residual: float
+
+    @classmethod
+    def fit(cls, temps_c, step, log_ratio, order=2):
+        temps, step = clean_sweep(temps_c, step, "step")
+        if not log_ratio > 0:
+            raise ModelError("step: ln(K1 K2) must be positive")
+        scale = thermal_voltage(temps) * log_ratio
+        design = np.column_stack([scale * (temps - T_NOMINAL) ** power for power in range(order + 1)])
+        coefficients, *_ = np.linalg.lstsq(design, step, rcond=None)
+        residual = float(np.max(np.abs(design @ coefficients - step)))
+        return cls(tuple(float(c) for c in coefficients), float(log_ratio), residual)
+
+    @property
+    def n0(self):
+        return self.coefficients[0]
+
+    def slope_factor(self, temp_c):
+        return np.polynomial.polynomial.polyval(np.asarray(temp_c, dtype=float) - T_NOMINAL, self.coefficients)
+
+    def __call__(self, temp_c):
+        return self.slope_factor(temp_c) * thermal_voltage(temp_c) * self.log_ratio
+
+
+# Trim step
+
+@dataclass(frozen=True)
+class TrimFit:
+    """dV_trim(T, code) - dV_trim(T, 16) = phi_t (a_code + b_code (T - 27)), from code sweeps at two temperatures"""
+
+    slope_terms: np.ndarray
+    bend_terms: np.ndarray
+    half_drop: np.ndarray
+    hot: float
+
+    @classmethod
+    def fit(cls, cold_sweep, hot_sweep, half_sweep, hot=T_HIGH):
+        sweeps = []
+        for name, sweep in (("trim 27 C", cold_sweep), ("trim hot", hot_sweep), ("trim half", half_sweep)):
+            sweep = np.asarray(sweep, dtype=float)
+            if sweep.shape != (2 ** TRIM_BITS,) or not np.all(np.isfinite(sweep)):
+                raise ModelError(f"{name}: expected {2 ** TRIM_BITS} finite values")
+            sweeps.append(sweep)
+        cold, hot_values, half = sweeps
+        if np.any(np.diff(cold) <= 0) or np.any(np.diff(hot_values) <= 0):
+            raise ModelError("trim: VREF does not rise with code")
+        slope = (cold - cold[MIDSCALE]) / thermal_voltage(T_NOMINAL)
+        bend = ((hot_values - hot_values[MIDSCALE]) / thermal_voltage(hot) - slope) / (hot - T_NOMINAL)
+        return cls(slope, bend, cold - half, float(hot))
+
+    def __call__(self, temp_c, code):
+        temp_c = np.asarray(temp_c, dtype=float)
+        return thermal_voltage(temp_c) * (self.slope_terms[code] + self.bend_terms[code] * (temp_c - T_NOMINAL))
+
+    def mean_step(self, temp_c):
+        return float((self(temp_c, 2 ** TRIM_BITS - 1) - self(temp_c, 0)) / (2 ** TRIM_BITS - 1))
+
+
+# Whole reference
+
+@dataclass(frozen=True)
+class ReferenceModel:
+    """VREF(T, code) = r(T) VBE(T) + sum_i n_i(T) phi_t ln(K1 K2_i) + dV_trim(T, code)"""
+
+    junction: JunctionFit
+    divider: RatioFit
+    stages: tuple
+    trim_stage: StepFit
+    trim: TrimFit
+
+    def vref(self, temp_c, code=MIDSCALE):
+        temp_c = np.asarray(temp_c, dtype=float)
+        total = self.divider(temp_c) * self.junction(temp_c)
+        for stage in self.stages:
+            total = total + stage(temp_c)
+        return total + self.trim_stage(temp_c) + self.trim(temp_c, code)
+
+
+def flattest_code(reference, step=1.0):
+    """Code with the smallest box drift, without mismatch."""
+    temps = np.arange(T_LOW, T_HIGH + step / 2, step)
+    drifts = [box_drift_ppm(temps, reference.vref(temps, code)) for code in range(2 ** TRIM_BITS)]
+    best = int(np.argmin(drifts))
+    return best, float(drifts[best])
+
+
+def change_from_nominal(temps_c, vref):
+    temps, vref = clean_sweep(temps_c, vref, "vref")
+    return temps, vref - np.interp(T_NOMINAL, temps, vref)
+
+
+def agreement(reference, temps_c, vref_transistors, code=MIDSCALE):
+    """Worst absolute difference between model and transistors in VREF change from 27 C."""
+    temps, measured = change_from_nominal(temps_c, vref_transistors)
+    predicted = reference.vref(temps, code) - reference.vref(T_NOMINAL, code)
+    inside = (temps >= T_LOW - 1e-9) & (temps <= T_HIGH + 1e-9)
+    return float(np.max(np.abs(predicted - measured)[inside]))
+
+
+# Mismatch
+
+@dataclass(frozen=True)
+class Device:
+    """One matching-critical device: Pelgrom sigma and VREF sensitivity to its threshold at two temperatures."""
+
+    name: str
+    avt: float
+    area_um2: float
+    sensitivity_cold: float
+    sensitivity_hot: float
+    hot: float = T_HIGH
+
+    @property
+    def sigma(self):
+        return self.avt / np.sqrt(self.area_um2)
+
+    def sensitivity(self, temp_c):
+        temp_c = np.asarray(temp_c, dtype=float)
+        slope = (self.sensitivity_hot - self.sensitivity_cold) / (self.hot - T_NOMINAL)
+        return self.sensitivity_cold + slope * (temp_c - T_NOMINAL)
+
+
+def draw_offsets(devices, temps_c, samples, rng):
+    """VREF offset of each sample at each temperature, shape (samples, temperatures)."""
+    if not devices:
+        raise ModelError("mismatch: no device to draw")
+    sigma = np.array([device.sigma for device in devices])
+    shifts = rng.standard_normal((samples, len(devices))) * sigma
+    sensitivity = np.array([device.sensitivity(temps_c) for device in devices])
+    return shifts @ sensitivity
+
+
+def offsets_at(offsets, temps_c, temp_c):
+    column = np.flatnonzero(np.isclose(temps_c, temp_c))
+    if column.size != 1:
+        raise ModelError(f"offsets: {temp_c:g} C is not on the grid")
+    return offsets[:, column[0]]
+
+
+# Trim search
+
+def search_code(vref_at_27, half_drop, target, comparator_offset):
+    """SAR from the MSB down with the half-step segment moved; a bit is cleared when VREF is above VTRIM."""
+    code = 0
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if vref_at_27[trial] - half_drop[trial] <= target + comparator_offset:
+            code = trial
+    return code
+
+
+@dataclass(frozen=True)
+class YieldResult:
+    yield_pct: float
+    drifts: np.ndarray
+    codes: np.ndarray
+    pretrim_sigma: float
+    worst_index: int
+
+    @property
+    def worst_drift(self):
+        return float(self.drifts[self.worst_index])
+
+
+def worst_sample(drifts):
+    """Index of the largest drift; the first of equal values."""
+    drifts = np.asarray(drifts, dtype=float)
+    if drifts.ndim != 1 or drifts.size == 0 or not np.all(np.isfinite(drifts)):
+        raise ModelError("worst: empty or non-finite list of drifts")
+    return int(np.argmax(drifts))
+
+
+def trim_yield(reference, devices, target, comparator_sigma, samples=1000, seed=1, step=1.0,
+               limit=DRIFT_LIMIT_PPM):
+    """Share of trimmed mismatch samples whose box drift meets the limit."""
+    rng = np.random.default_rng(seed)
+    temps = np.arange(T_LOW, T_HIGH + step / 2, step)
+    codes = np.arange(2 ** TRIM_BITS)
+    nominal = np.array([reference.vref(temps, code) for code in codes])
+    nominal_27 = np.array([float(reference.vref(T_NOMINAL, code)) for code in codes])
+    offsets = draw_offsets(devices, temps, samples, rng)
+    offsets_27 = offsets_at(offsets, temps, T_NOMINAL)
+    comparator = rng.standard_normal(samples) * comparator_sigma
+
+    chosen = np.empty(samples, dtype=int)
+    drifts = np.empty(samples)
+    for index in range(samples):
+        code = search_code(nominal_27 + offsets_27[index], reference.trim.half_drop, target, comparator[index])
+        chosen[index] = code
+        drifts[index] = box_drift_ppm(temps, nominal[code] + offsets[index])
+    passed = np.count_nonzero(drifts <= limit)
+    return YieldResult(100.0 * passed / samples, drifts, chosen, float(np.std(offsets_27)), worst_sample(drifts))
+

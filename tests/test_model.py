@@ -1,0 +1,242 @@
+"""Error model of the reference"""
+
+import numpy as np
+import pytest
+
+from rumtrim import model
+from rumtrim.model import ModelError
+
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+
+
+def synthetic_vbe(temps, vg0=1.17, vbe0=0.66, eta=3.4):
+    return model.vbe_equation(temps, vg0, vbe0, eta)
+
+
+def flat_trim(step_27=1.5e-3, half=0.5):
+    """Trim steps of an ideal PTAT array: code offsets proportional to absolute temperature."""
+    codes = np.arange(32)
+    cold = 0.5 + step_27 * (codes - 16)
+    hot = 0.5 + step_27 * (125 + model.KELVIN) / model.T0 * (codes - 16)
+    return model.TrimFit.fit(cold, hot, cold - half * step_27)
+
+
+def linear_reference(slope=30e-6, level=0.5):
+    """Reference whose VREF at midscale is level + slope (T - 27), built from exact blocks."""
+    junction = model.JunctionFit(vg0=level - slope * model.T0, vbe0=level, eta=1.0, residual=0.0)
+    divider = model.RatioFit((1.0, 0.0, 0.0), 0.0)
+    no_step = model.StepFit((0.0,), 1.0, 0.0)
+    return model.ReferenceModel(junction, divider, (no_step,) * 3, no_step, flat_trim())
+
+
+# Junction fit
+
+@pytest.mark.parametrize("vg0, eta", [(1.17, 3.4), (1.12, 4.5), (0.95, 5.6)])
+def test_vbe_fit_returns_known_parameters(vg0, eta):
+    print(f"fitting a synthetic VBE with VG0 {vg0} V and eta {eta}")
+    fit = model.JunctionFit.fit(TEMPS, synthetic_vbe(TEMPS, vg0=vg0, eta=eta))
+    assert fit.vg0 == pytest.approx(vg0, abs=1e-5)
+    assert fit.eta == pytest.approx(eta, abs=1e-3)
+    assert fit.vbe0 == pytest.approx(0.66, abs=1e-6)
+    assert fit.residual < 1e-7
+
+
+def test_vbe_equation_falls_with_temperature():
+    vbe = synthetic_vbe(TEMPS)
+    assert np.all(np.diff(vbe) < 0)
+    assert synthetic_vbe(np.array(27.0)) == pytest.approx(0.66, abs=1e-12)
+
+
+def test_vbe_fit_ignores_sweep_order():
+    vbe = synthetic_vbe(TEMPS)
+    forward = model.JunctionFit.fit(TEMPS, vbe)
+    backward = model.JunctionFit.fit(TEMPS[::-1], vbe[::-1])
+    assert backward.vg0 == pytest.approx(forward.vg0, abs=1e-9)
+    assert backward.eta == pytest.approx(forward.eta, abs=1e-7)
+
+
+# Divider and steps
+
+def test_divider_ratio_fit():
+    vin = synthetic_vbe(TEMPS)
+    ratio = 0.54 + 2e-5 * (TEMPS - 27) - 1e-8 * (TEMPS - 27) ** 2
+    fit = model.RatioFit.fit(TEMPS, vin, ratio * vin)
+    assert fit.coefficients == pytest.approx((0.54, 2e-5, -1e-8), rel=1e-6)
+    assert fit(np.array(80.0)) == pytest.approx(0.54 + 2e-5 * 53 - 1e-8 * 53 ** 2, rel=1e-9)
+
+
+def test_step_fit_returns_slope_factor():
+    log_ratio = np.log(1.8)
+    step = (2.6 + 3e-3 * (TEMPS - 27) - 7e-6 * (TEMPS - 27) ** 2) * model.thermal_voltage(TEMPS) * log_ratio
+    fit = model.StepFit.fit(TEMPS, step, log_ratio)
+    assert fit.coefficients == pytest.approx((2.6, 3e-3, -7e-6), rel=1e-6)
+    assert fit(np.array(27.0)) == pytest.approx(2.6 * model.thermal_voltage(27.0) * log_ratio, rel=1e-9)
+
+
+def test_thermal_voltage_at_27c():
+    assert model.thermal_voltage(27.0) == pytest.approx(25.865e-3, rel=1e-4)
+
+
+def test_trim_fit_reproduces_code_sweeps():
+    codes = np.arange(32)
+    cold = 0.50 + 1.4e-3 * (codes - 16) + 2e-6 * (codes - 16) ** 2
+    hot = 0.51 + 2.0e-3 * (codes - 16)
+    trim = model.TrimFit.fit(cold, hot, cold - 0.7e-3)
+    for code in (0, 7, 16, 31):
+        assert trim(np.array(27.0), code) == pytest.approx(cold[code] - cold[16], abs=1e-12)
+        assert trim(np.array(125.0), code) == pytest.approx(hot[code] - hot[16], abs=1e-12)
+    assert trim.mean_step(27.0) == pytest.approx((cold[31] - cold[0]) / 31, rel=1e-9)
+    assert np.allclose(trim.half_drop, 0.7e-3)
+
+
+# Search
+
+@pytest.mark.parametrize("code", [0, 5, 16, 20, 31])
+def test_search_finds_the_code_at_target(code):
+    steps = 0.5 + 1.5e-3 * np.arange(32)
+    half = np.full(32, 0.75e-3)
+    assert model.search_code(steps, half, steps[code], 0.0) == code
+
+
+def test_search_rounds_to_the_nearer_code():
+    steps = 0.5 + 1.5e-3 * np.arange(32)
+    half = np.full(32, 0.75e-3)
+    assert model.search_code(steps, half, steps[20] + 0.6e-3, 0.0) == 20
+    assert model.search_code(steps, half, steps[20] + 0.9e-3, 0.0) == 21
+    assert model.search_code(steps, half, steps[20] - 0.9e-3, 0.0) == 19
+
+
+def test_comparator_offset_moves_the_code():
+    steps = 0.5 + 1.5e-3 * np.arange(32)
+    half = np.full(32, 0.75e-3)
+    assert model.search_code(steps, half, steps[20], 1.0e-3) == 21
+    assert model.search_code(steps, half, steps[20], -1.0e-3) == 19
+
+
+# Drift and yield
+
+def test_known_drift_of_synthetic_reference():
+    slope, level = 30e-6, 0.5
+    reference = linear_reference(slope, level)
+    expected = slope / level * 1e6
+    print(f"synthetic VREF: {slope * 1e6:g} uV/K at {level} V, expected drift {expected:.2f} ppm/C")
+    assert reference.vref(np.array(27.0)) == pytest.approx(level, abs=1e-12)
+    silent = [model.Device("none", 0.0, 1.0, 0.0, 0.0)]
+    result = model.trim_yield(reference, silent, level, 0.0, samples=20, seed=3, limit=expected * 1.01)
+    assert np.all(result.codes == 16)
+    assert result.worst_drift == pytest.approx(expected, rel=1e-9)
+    assert result.yield_pct == 100.0
+    failing = model.trim_yield(reference, silent, level, 0.0, samples=20, seed=3, limit=expected * 0.99)
+    assert failing.yield_pct == 0.0
+
+
+def test_offset_that_is_flat_trims_into_a_slope():
+    reference = linear_reference(0.0, 0.5)
+    device = model.Device("pair", 4.5e-3, 1.0, 1.0, 1.0)
+    result = model.trim_yield(reference, [device], 0.5, 0.0, samples=200, seed=5)
+    assert result.pretrim_sigma == pytest.approx(4.5e-3, rel=0.15)
+    assert np.ptp(result.codes) > 2
+    assert result.worst_drift > 20.0
+
+
+def test_offsets_follow_pelgrom_sigma():
+    devices = [model.Device("nmos", 7e-3, 100.0, 0.5, 0.5), model.Device("pmos", 4.5e-3, 400.0, -1.0, -2.0)]
+    assert devices[0].sigma == pytest.approx(0.7e-3)
+    assert devices[1].sigma == pytest.approx(0.225e-3)
+    assert devices[1].sensitivity(np.array(-40.0)) == pytest.approx(-1.0 + 67 / 98)
+    temps = np.array([27.0, 125.0])
+    offsets = model.draw_offsets(devices, temps, 40000, np.random.default_rng(7))
+    assert np.std(offsets[:, 0]) == pytest.approx(np.hypot(0.35e-3, 0.225e-3), rel=0.02)
+    assert np.std(offsets[:, 1]) == pytest.approx(np.hypot(0.35e-3, 0.45e-3), rel=0.02)
+
+
+def test_yield_repeats_with_the_seed():
+    reference = linear_reference(0.0, 0.5)
+    device = model.Device("pair", 4.5e-3, 100.0, 1.0, 1.1)
+    first = model.trim_yield(reference, [device], 0.5, 0.25e-3, samples=50, seed=11)
+    second = model.trim_yield(reference, [device], 0.5, 0.25e-3, samples=50, seed=11)
+    assert np.array_equal(first.drifts, second.drifts)
+
+
+# Worst-case picks
+
+def test_worst_sample_in_both_orders():
+    drifts = np.array([12.0, 80.5, 33.0, 79.0, 5.0])
+    forward = model.worst_sample(drifts)
+    backward = model.worst_sample(drifts[::-1])
+    assert drifts[forward] == drifts[::-1][backward] == 80.5
+
+
+def test_agreement_in_both_orders():
+    reference = linear_reference(30e-6, 0.5)
+    transistors = reference.vref(TEMPS) + np.where(TEMPS == 125.0, 0.8e-3, 0.0) + np.where(TEMPS == -40.0, -0.3e-3, 0.0)
+    forward = model.agreement(reference, TEMPS, transistors)
+    backward = model.agreement(reference, TEMPS[::-1], transistors[::-1])
+    assert forward == pytest.approx(0.8e-3, abs=1e-12)
+    assert backward == pytest.approx(forward, abs=1e-15)
+
+
+def test_agreement_measures_change_not_level():
+    reference = linear_reference(30e-6, 0.5)
+    assert model.agreement(reference, TEMPS, reference.vref(TEMPS) + 5e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+# Bad sweeps
+
+BAD_SWEEPS = [
+    ("too few points", np.array([-40.0, 27.0, 125.0]), None),
+    ("not finite", TEMPS, "nan"),
+    ("narrow", np.arange(-40.0, 101.0, 5.0), None),
+    ("starts warm", np.arange(-20.0, 126.0, 5.0), None),
+    ("repeated point", np.r_[TEMPS, 125.0], None),
+]
+
+
+@pytest.mark.parametrize("label, temps, damage", BAD_SWEEPS, ids=[case[0] for case in BAD_SWEEPS])
+def test_bad_sweep_fails(label, temps, damage):
+    values = synthetic_vbe(temps)
+    if damage == "nan":
+        values[len(values) // 2] = np.nan
+    print(f"feeding a sweep that is {label}")
+    with pytest.raises(ModelError):
+        model.JunctionFit.fit(temps, values)
+    with pytest.raises(ModelError):
+        model.StepFit.fit(temps, values * 0.05, np.log(1.8))
+    with pytest.raises(ModelError):
+        model.RatioFit.fit(temps, values, 0.54 * values)
+    with pytest.raises(ModelError):
+        model.agreement(linear_reference(), temps, values)
+
+
+def test_missing_sweep_fails():
+    with pytest.raises(ModelError):
+        model.JunctionFit.fit([], [])
+    with pytest.raises(ModelError):
+        model.StepFit.fit(TEMPS, synthetic_vbe(TEMPS)[:-1], 1.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "falling"])
+def test_bad_code_sweep_fails(damage):
+    codes = np.arange(32)
+    cold = 0.5 + 1.5e-3 * (codes - 16)
+    hot = 0.5 + 2.0e-3 * (codes - 16)
+    if damage == "short":
+        cold = cold[:-1]
+    elif damage == "nan":
+        hot[3] = np.nan
+    else:
+        cold = cold[::-1]
+    with pytest.raises(ModelError):
+        model.TrimFit.fit(cold, hot, np.resize(cold, 32) - 0.7e-3)
+
+
+def test_no_devices_fails():
+    with pytest.raises(ModelError):
+        model.draw_offsets([], TEMPS, 10, np.random.default_rng(1))
+
+
+def test_empty_worst_fails():
+    with pytest.raises(ModelError):
+        model.worst_sample([])
+    with pytest.raises(ModelError):
+        model.worst_sample([3.0, np.nan])

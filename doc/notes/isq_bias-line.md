@@ -6,13 +6,13 @@ The line testbench (benches/blocks/isq_bias_line.sp) sweeps the supply from 2.2 
 
 Three NMOS devices had their drains on nodes that follow the supply: MN5 on pcore, MNO on pbias and MNC on pcas. MN5 runs at a fixed gate voltage, so DIBL raised its current with the supply, vx grew by 2.4 mV, and the loop turned that into the 14.6 %. MNO added another 8 % on the way to pbias, since its drain followed the supply while that of MN4, which it copies, stays at vn. MNC moved pcas by 60 mV against the supply in the same way.
 
-Each of the three now has an NMOS cascode (MN5C, MNOC, MNCC) with its gate on vcb. vcb comes from one more loop leg into two stacked diodes. MNE2 runs at the current density of MN4, and MNE1 has the size and current of MN5C, so the cascoded drains sit near vn, the drain voltage of MN4. MNO then copies MN4 at equal drain voltage. MN5C is 4 um long, because its gain sets most of what is left. Without the DIBL boost, the loop current fell to 75 nA at tt, and MN2 and MN3 were shortened from 4.6 um to 3.5 um to restore 100 nA.
+Each of the three now has an NMOS cascode (MN5C, MNOC, MNCC) with its gate on vcb. vcb comes from one more loop leg into two stacked diodes. MNE2 runs at the current density of MN4, and MNE1 has the size and current of MN5C, so the cascoded drains sit near vn, the drain voltage of MN4. MNO then copies MN4 at equal drain voltage. The cascodes are 2 um long and MN5C is 4 um long. With 1 um cascodes the change at tt was 0.30 %. Without the DIBL boost, the loop current fell to 75 nA at tt, and MN2 and MN3 were shortened from 4.6 um to 3.5 um to restore 100 nA.
 
 Part of what is left at fast_hot is impact ionisation in the cascodes, whose drains still see up to 2.5 V. At 3.6 V it adds about 0.08 % to the drain current of MN5C and of MNOC.
 
 ## Start-up branch came back on at 3.6 V and slow_cold
 
-At slow_cold the old sweep jumped by 4 % between 3.4 and 3.6 V. The pull-up of st passes a current that grows with the square of the supply, and it reached about 107 nA at 3.6 V, -40 C and ss. MNK, which sinks at most two loop currents, could no longer hold st low, so st rose to 0.59 V and the start-up devices pulled extra current out of the loop and the outputs. Once the cascodes had removed the supply-driven rise of the loop current, the margin was gone completely. A third device in the pull-up stack gives 21 nA at 2.2 V and 72 nA at 3.6 V at slow_cold. st now stays below 25 mV over the whole sweep at every corner.
+At slow_cold the old sweep jumped by 5 % between 3.5 and 3.6 V. The pull-up of st passes a current that grows with the square of the supply, and it reached about 107 nA at 3.6 V, -40 C and ss. MNK, which sinks at most two loop currents, could no longer hold st low, so st rose to 0.59 V and the start-up devices pulled extra current out of the loop and the outputs. Once the cascodes had removed the supply-driven rise of the loop current, the margin was gone completely. A third device in the pull-up stack gives 21 nA at 2.2 V and 72 nA at 3.6 V at slow_cold. st now stays below 25 mV over the whole sweep at every corner.
 
 ## Operating point not found
 

@@ -11,3 +11,7 @@ M12 runs at an inversion level near 2 and M11 near 7, so the step is n phi_t tim
 ## Fix
 
 The unit count is chosen from the measured slope, not from the step. The slope changes by about 22 to 26 uV/K for each diode unit added near seven units. When isq_bias exists, the stage bench should be rerun on it, because a tail that tracks the specific current moves the slope toward the step divided by T.
+
+## Later sizing
+
+With the real isq_bias, whose current tracks the specific current, the steps became closer to PTAT and steeper: 332 uV/K a stage at K2 = 3.5. The unit count was then set on the whole reference rather than on this bench, by the zero_tc bench at tt: K2 = 10/6 in the three ptat_stage cells and 7/4 fingers a unit in the trim stage put the zero-TC setting at code 18.3. This bench, with its fixed 100 nA bias, now reads about 89 to 105 uV/K, which is no longer the figure that sets the unit count.
