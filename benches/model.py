@@ -19,7 +19,9 @@ from zero_tc import sweep_deck as top_sweep_deck
 TEMPERATURE_STEP = 5
 NOMINAL = 27
 HOT = 125
-DELVTO_STEP = 1e-3
+SENSITIVITY_TEMPERATURES = (model.T_LOW, NOMINAL, HOT)
+SENSITIVITY_RELTOL = 1e-6
+NODESET_TOLERANCE = 20e-6
 SAMPLES = 1000
 SEED = 1
 STAGES = 3
@@ -28,6 +30,15 @@ STAGES = 3
 COMPARATOR_SIGMA = 0.252e-3
 
 MISMATCH_LIBRARIES = ("sg13g2_moshv_mismatch.lib", "sg13g2_moslv_mismatch.lib")
+HBT_MISMATCH_LIBRARY = "sg13g2_hbt_mod_mismatch.lib"
+MOS_TERMS = ("delvto", "factuo", "dw", "dl")
+
+# Steps of the altered parameters: delvto in V, factuo and the HBT area as factors.
+STEPS = {"delvto": 1e-3, "factuo": 1e-2, "area": 1e-2}
+
+# Leave out the comparator. Its inputs are gates and it is powered down while VREF is measured,
+# and a sweep of all its devices at tt moved VREF by less than 1 uV.
+SKIPPED_CELLS = ("trim_comparator",)
 
 
 # Netlist reading
@@ -60,17 +71,32 @@ def size_um(value):
     return float(value) * 1e6
 
 
-def pelgrom_coefficients():
-    """AVT in V um of every MOS model, from the kit's mismatch parameters."""
+def kit_mismatch():
+    """{model: {term: sigma coefficient}} of every MOS model, and the HBT's relative area sigma."""
     folder = spice.pdk_root() / "libs.tech" / "ngspice" / "models"
-    coefficients = {}
+    terms = {}
     for library in MISMATCH_LIBRARIES:
-        text = (folder / library).read_text()
-        for kind, value in re.findall(r"(?im)^\.param\s+sg13g2_(\w+?)_delvto_mm\s*=\s*(\S+)", text):
-            coefficients[f"sg13_{kind.lower()}"] = float(value)
-    if not coefficients:
-        raise spice.SimulationError("no delvto mismatch parameter found in the kit")
-    return coefficients
+        text = (folder / library).read_text(errors="replace")
+        pattern = r"(?im)^\.param\s+sg13g2_(\w+?)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)"
+        for kind, term, value in re.findall(pattern, text):
+            terms.setdefault(f"sg13_{kind.lower()}", {})[term.lower()] = float(value)
+    terms = {kind: found for kind, found in terms.items() if kind.endswith(("_nmos", "_pmos"))}
+    if not terms or any(set(found) != set(MOS_TERMS) for found in terms.values()):
+        raise spice.SimulationError("the kit's MOS mismatch parameters are incomplete")
+    match = re.search(r"qarea\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,",
+                      (folder / HBT_MISMATCH_LIBRARY).read_text(errors="replace"), re.IGNORECASE)
+    if not match:
+        raise spice.SimulationError("no area mismatch of npn13G2 found in the kit")
+    return terms, float(match.group(1))
+
+
+def mos_sigmas(terms, width_um, length_um):
+    """Sigma of the threshold in V, and of the current factor from mobility, width and length."""
+    area = width_um * length_um
+    threshold = terms["delvto"] / math.sqrt(area)
+    factor = math.sqrt(terms["factuo"] ** 2 / area + (terms["dw"] / (width_um * 1e-6)) ** 2
+                       + (terms["dl"] / (length_um * 1e-6)) ** 2)
+    return threshold, factor
 
 
 def mirror_devices(cell, node="mirror"):
@@ -195,21 +221,93 @@ def code_deck(corner, title, circuit, table, temperature):
     return "\n".join(lines)
 
 
-def sensitivity_deck(corner, title, circuit, output, devices, temperature):
-    """Central differences of the output against each device's delvto."""
-    lines = decks.preamble(title, corner, temperature) + circuit + [".control", f"save {output}"]
-    for index, (path, kind) in enumerate(devices):
-        parameter = f"@n.{path}.n{kind}[delvto]"
+def reference_lines(corner, code=model.MIDSCALE):
+    return [
+        f"vvdd VDD 0 {corner.vdd:g}",
+        f"vdvdd DVDD 0 {corner.dvdd:g}",
+        "vtrim_pin VTRIM 0 {vztc}",
+        *decks.static_trim_sources(code, corner.dvdd),
+        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        "cload VREF 0 1p",
+    ]
+
+
+def mismatch_parameters(cells, top):
+    """(group, alter path, term, sigma) of every mismatch parameter of the reference."""
+    terms, area_sigma = kit_mismatch()
+    found = []
+    for instance, (_, cell_name, _) in top.items():
+        if cell_name in SKIPPED_CELLS:
+            continue
+        for name, (_, kind, parameters) in cells[cell_name].items():
+            base = f"xreference.{instance}.{name}"
+            if kind in terms:
+                threshold, factor = mos_sigmas(terms[kind], size_um(parameters["w"]), size_um(parameters["l"]))
+                found.append((instance, f"@n.{base}.n{kind}[delvto]", "delvto", threshold))
+                found.append((instance, f"@n.{base}.n{kind}[factuo]", "factuo", factor))
+            elif kind == "npn13g2":
+                found.append((f"{instance}.{name}", f"@q.{base}.q{kind}[area]", "area", area_sigma))
+            elif kind.startswith("sg13_"):
+                raise spice.SimulationError(f"{base}: no mismatch parameters for model {kind}")
+    return found
+
+
+def nodeset_lines(corner, temperature):
+    """Node voltages of the nominal operating point, and VREF, from a run with the usual convergence aids."""
+    name = f"mismatch_nominal_{temperature:g}"
+    lines = decks.preamble(f"nominal operating point at {temperature:g} C", corner, temperature)
+    lines += reference_lines(corner) + [".control", "op", "print all", ".endc", ".end", ""]
+    log = spice.run("\n".join(lines), corner.workdir, name)
+    if re.search(r"transient op", log, re.IGNORECASE):
+        raise spice.SimulationError(f"{name}: the operating point needed the transient fallback")
+    nodesets, vref = [], None
+    for match in re.finditer(rf"^(\S+) = ({spice.NUMBER})$", log, re.MULTILINE):
+        node, value = match.groups()
+        if node == "vref":
+            vref = float(value)
+        if "#" not in node and not node.startswith(("n.", "q.")):
+            nodesets.append(f".nodeset v({node})={value}")
+    if vref is None:
+        raise spice.SimulationError(f"{name}: VREF missing from the operating point")
+    return nodesets, vref
+
+
+def sensitivity_deck(corner, temperature, nodesets, parameters):
+    """Central differences of VREF against each mismatch parameter, started from the nominal nodes."""
+    lines = decks.preamble(f"mismatch sensitivities at {temperature:g} C", corner, temperature)
+    lines += reference_lines(corner) + nodesets
+    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", "save VREF", "op", "let nominal = v(VREF)",
+              "print nominal"]
+    for index, (_, path, term, _) in enumerate(parameters):
+        base = 0.0 if term == "delvto" else 1.0
         for sign, label in ((1, "plus"), (-1, "minus")):
-            lines += [
-                f"alter {parameter} = {sign * DELVTO_STEP:g}",
-                "op",
-                f"let {label}_{index} = {output}",
-                f"print {label}_{index}",
-            ]
-        lines.append(f"alter {parameter} = 0")
+            lines += [f"alter {path} = {base + sign * STEPS[term]:g}", "op", f"let {label}_{index} = v(VREF)",
+                      f"print {label}_{index}"]
+        lines.append(f"alter {path} = {base:g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def measure_sources(corner, parameters):
+    """Mismatch sources of the whole reference at midscale, with sensitivities at -40, 27 and 125 C."""
+    slopes = {}
+    for temperature in SENSITIVITY_TEMPERATURES:
+        nodesets, vref = nodeset_lines(corner, temperature)
+        name = f"mismatch_{temperature:g}"
+        log = spice.run(sensitivity_deck(corner, temperature, nodesets, parameters), corner.workdir, name)
+        if re.search(r"transient op", log, re.IGNORECASE):
+            raise spice.SimulationError(f"{name}: an operating point needed the transient fallback")
+        labels = ["nominal"] + [f"{label}_{k}" for k in range(len(parameters)) for label in ("plus", "minus")]
+        values = spice.figures(log, labels)
+        if abs(values["nominal"] - vref) > NODESET_TOLERANCE:
+            raise spice.SimulationError(f"{name}: VREF {values['nominal']:.6f} V from the node sets, "
+                                        f"{vref:.6f} V without them")
+        plus = [values[f"plus_{k}"] for k in range(len(parameters))]
+        minus = [values[f"minus_{k}"] for k in range(len(parameters))]
+        steps = np.array([STEPS[term] for _, _, term, _ in parameters])
+        slopes[temperature] = model.central_difference(plus, minus, steps)
+    return [model.MismatchSource(path, group, sigma, slopes[model.T_LOW][k], slopes[NOMINAL][k], slopes[HOT][k])
+            for k, (group, path, term, sigma) in enumerate(parameters)]
 
 
 def run_sweep(corner, name, text, columns):
@@ -229,38 +327,29 @@ def run_codes(corner, name, text):
     return np.array([row[1] for row in rows])
 
 
-def measure_sensitivities(corner, name, circuit, output, devices):
-    """{temperature: [dV/d delvto]} at 27 C and at the hot end."""
-    found = {}
-    for temperature in (NOMINAL, HOT):
-        deck_name = f"{name}_{temperature}"
-        log = spice.run(sensitivity_deck(corner, f"{name} delvto sensitivity at {temperature} C", circuit,
-                                         output, devices, temperature), corner.workdir, deck_name)
-        if re.search(r"transient op", log, re.IGNORECASE):
-            raise spice.SimulationError(f"{deck_name}: an operating point needed the transient fallback")
-        labels = [f"{label}_{index}" for index in range(len(devices)) for label in ("plus", "minus")]
-        values = spice.figures(log, labels)
-        found[temperature] = [(values[f"plus_{k}"] - values[f"minus_{k}"]) / (2 * DELVTO_STEP)
-                              for k in range(len(devices))]
-    return found
-
-
-def make_devices(cell, names, sensitivities, coefficients, instance_prefixes):
-    devices = []
-    for index, name in enumerate(names):
-        _, kind, parameters = cell[name]
-        area = size_um(parameters["w"]) * size_um(parameters["l"])
-        for instance in instance_prefixes:
-            devices.append(model.Device(f"{instance}.{name}", coefficients[kind], area,
-                                        sensitivities[NOMINAL][index], sensitivities[HOT][index]))
-    return devices
+def report_sources(sources):
+    """Sigma of each group at VREF, the part that the trim takes out and the part that it leaves."""
+    nominal = model.group_sigmas(sources, NOMINAL, "ptat")
+    total = model.total_sigma(nominal)
+    rest = {temperature: model.group_sigmas(sources, temperature, "rest") for temperature in (model.T_LOW, HOT)}
+    for group in sorted(nominal, key=lambda name: -nominal[name]):
+        label = group.replace(".", "_")
+        print(f"sigma_27c_{label}_mv = {nominal[group] * 1e3:.4f}")
+        print(f"share_{label}_pct = {100 * nominal[group] ** 2 / total ** 2:.2f}")
+        print(f"untrimmed_sigma_125c_{label}_mv = {rest[HOT][group] * 1e3:.4f}")
+        print(f"untrimmed_sigma_m40c_{label}_mv = {rest[model.T_LOW][group] * 1e3:.4f}")
+    factor_sources = [source for source in sources if source.name.endswith("[factuo]")]
+    factor = model.total_sigma(model.group_sigmas(factor_sources, NOMINAL, "ptat"))
+    print(f"share_current_factor_pct = {100 * factor ** 2 / total ** 2:.2f}")
+    print(f"predicted_pretrim_sigma_mv = {total * 1e3:.4f}")
+    print(f"untrimmed_sigma_125c_mv = {model.total_sigma(rest[HOT]) * 1e3:.4f}")
+    print(f"untrimmed_sigma_m40c_mv = {model.total_sigma(rest[model.T_LOW]) * 1e3:.4f}")
 
 
 def main():
     corner = Corner.from_environment()
     target = spice.target_voltage()
     cells = read_subcircuits(corner.netlist)
-    coefficients = pelgrom_coefficients()
     print(f"model at {corner.name}, VDD {corner.vdd:g} V, target {target:.4f} V", flush=True)
 
     # Fit junction and divider
@@ -328,37 +417,13 @@ def main():
     print(f"model_flattest_drift_ppm = {drift:.3f}")
     print(f"model_flattest_vref_27c_mv = {float(reference.vref(model.T_NOMINAL, flattest)) * 1e3:.3f}")
 
-    # Measure delvto sensitivities
-    print("divider sensitivities", flush=True)
-    divider_names = sorted(name for name, (_, kind, _) in cells["vdiv"].items() if kind.startswith("sg13_"))
-    divider_sens = measure_sensitivities(
-        corner, "mismatch_divider", junction_lines(corner), "v(vdiv)",
-        [(f"xdivider.{name}", cells["vdiv"][name][1]) for name in divider_names])
-    print("chain stage sensitivities", flush=True)
-    stage_names = mirror_devices(stage_cell)
-    stage_sens = measure_sensitivities(
-        corner, "mismatch_stage", stage_circuit, "v(vout)",
-        [(f"xstage.{name}", stage_cell[name][1]) for name in stage_names])
-    # Take the trim stage's sensitivities at midscale. A segment that midscale switches off shows
-    # none, so the model carries the midscale weights to every trimmed code.
-    print("trim stage sensitivities", flush=True)
-    trim_names = mirror_devices(trim_cell)
-    trim_sens = measure_sensitivities(
-        corner, "mismatch_trim",
-        trim_lines(corner, trim_input, decks.static_trim_sources(model.MIDSCALE, corner.dvdd)), "v(VREF)",
-        [(f"xtrim.{name}", trim_cell[name][1]) for name in trim_names])
-
-    devices = make_devices(cells["vdiv"], divider_names, divider_sens, coefficients, ["xdivider"])
-    devices += make_devices(stage_cell, stage_names, stage_sens, coefficients,
-                            [f"xstage{k + 1}" for k in range(STAGES)])
-    devices += make_devices(trim_cell, trim_names, trim_sens, coefficients, ["xstage4"])
-    groups = {}
-    for device in devices:
-        block = device.name.split(".")[0]
-        groups[block] = groups.get(block, 0.0) + (device.sigma * device.sensitivity_cold) ** 2
-    for block, variance in groups.items():
-        print(f"  {block}: {math.sqrt(variance) * 1e3:.3f} mV sigma at VREF, 27 C")
-    print(f"mismatch_devices = {len(devices)}")
+    # Measure the mismatch sensitivities of the whole reference
+    top = read_subcircuits(decks.TOP)["rumtrimref"]
+    parameters = mismatch_parameters(cells, top)
+    print(f"mismatch sensitivities of {len(parameters)} parameters at midscale", flush=True)
+    sources = measure_sources(corner, parameters)
+    print(f"mismatch_parameters = {len(sources)}")
+    report_sources(sources)
 
     # Compare with the whole reference
     print("whole reference over temperature at midscale", flush=True)
@@ -373,7 +438,7 @@ def main():
 
     # Trim the mismatch samples
     print(f"trim yield over {SAMPLES} samples, seed {SEED}", flush=True)
-    result = model.trim_yield(reference, devices, target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    result = model.trim_yield(reference, sources, target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
     print(f"pretrim_sigma_mv = {result.pretrim_sigma * 1e3:.4f}")
     print(f"code_min = {int(result.codes.min())}")
     print(f"code_max = {int(result.codes.max())}")
@@ -383,7 +448,7 @@ def main():
 
     # Repeat the yield with the model's own zero-TC VREF as the tester's target
     flattest_target = float(reference.vref(model.T_NOMINAL, flattest))
-    again = model.trim_yield(reference, devices, flattest_target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    again = model.trim_yield(reference, sources, flattest_target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
     print(f"yield_at_flattest_target_pct = {again.yield_pct:.2f}")
     print(f"worst_drift_at_flattest_target_ppm = {again.worst_drift:.3f}")
 

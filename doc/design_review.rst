@@ -84,5 +84,47 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        reference that never starts, or one that creeps slowly.
      - Start-up row can pass falsely
      - The final value comes from a separate operating point at the same corner, supply and
-       code, and the bench fails unless that value lies within 5% of the target.
-     - startup bench (startup_final_ok row)
+       code, reached by stepping the temperature down from 125 C, and the bench fails unless
+       that value lies within 10% of the target (the widest trim range, at fast_hot).
+     - startup bench (startup_final row)
+   * - D1
+     - Found in design. With hv PMOS the divider carries 16 pA at tt and 4e-5 nA at slow_cold,
+       so the first pair's gate settles in milliseconds and start-up fails.
+     - Blocks start-up
+     - The divider uses two sg13_lv_pmos, which see under 0.9 V. The target fell to 0.5594 V
+       for the junction and divider alone.
+     - vztc block bench; startup row
+   * - D2
+     - Found in design. The bias current moved 23% from 2.2 to 3.6 V, and each PTAT step, in
+       moderate inversion, follows the current. Line sensitivity was 1.5 to 2.1 %/V.
+     - Misses line sensitivity
+     - NMOS cascodes on the supply-following drains of isq_bias (0.15 to 0.39% left).
+     - isq_bias_line block bench; line row
+   * - D3
+     - Found in design. With 3500 um2 of mirror gate the mirror pole sat at the loop's unity-gain
+       frequency, and stages 1 to 3 had 27 to 44 deg of phase margin.
+     - Misses stability
+     - A 2 pF MIM on each ptat_stage output makes that pole dominant (58 deg or more).
+     - stability row
+   * - D4
+     - Found in design. The comparator's input pair hung on VREF. Enabling it kicked VREF by
+       240 mV, disabling it pulled VREF to 54 mV, and with DVDD absent it held VREF near 4 mV.
+     - Blocks search and the DVDD-absent case
+     - An input switch that closes on the first clock after enable, with the pair's gate held on
+       VTRIM while open, and defined off states with DVDD absent.
+     - cmp_enable and cmp_dvdd_absent block benches; comparator_dvdd_absent and dvdd_absent rows
+   * - D5
+     - Found in design. Half a clock period left VREF 1.5 mV short of its final value after a
+       code step at fast_hot, so the search stored a code below the target (-0.50%).
+     - Risks search_corners
+     - The SAR waits a whole clock more on each trial code, so VREF has one and a half periods.
+     - search rows
+   * - D6
+     - Found in design. The transistor mismatch run gives 6.4 mV sigma of VREF before trim,
+       mostly non-PTAT, against the plan's 1.3 mV. The PTAT trim turns it into slope, and 3 of
+       20 samples miss the drift limit after trim. The model's first mismatch draw saw only
+       0.95 mV.
+     - Risks trim yield
+     - Open. The devices behind the spread are being traced before a resize, and the model's
+       mismatch draw is being widened to cover every device.
+     - drift_mismatch row (listed as pending); model bench

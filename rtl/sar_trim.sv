@@ -25,7 +25,7 @@ module sar_trim (
 
   state_t     state;
   logic [1:0] enable_sync;
-  logic       settle_count;
+  logic       settled;
   logic [4:0] bit_mask;
   logic       clock_gate;
 
@@ -41,7 +41,7 @@ module sar_trim (
       state        <= IDLE;
       code         <= 5'd0;
       bit_mask     <= 5'd0;
-      settle_count <= 1'b0;
+      settled <= 1'b0;
       half         <= 1'b0;
       done         <= 1'b0;
       cmp_en       <= 1'b0;
@@ -56,25 +56,31 @@ module sar_trim (
           state        <= SETTLE;
           code         <= 5'b10000;
           bit_mask     <= 5'b10000;
-          settle_count <= 1'b0;
+          settled <= 1'b0;
           half         <= 1'b1;
           cmp_en       <= 1'b1;
         end
 
         SETTLE: begin
-          settle_count <= 1'b1;
-          if (settle_count) state <= SEARCH;
+          settled <= 1'b1;
+          if (settled) state <= SEARCH;
         end
 
-        // Clear the bit under test when VREF is above VTRIM, then try the next
+        // Give VREF a clock and a half to settle on each trial code, because half a
+        // period left the trim stage 1.5 mV short of its final value at fast_hot.
         SEARCH: begin
-          code <= (cmp ? (code & ~bit_mask) : code) | (bit_mask >> 1);
-          bit_mask <= bit_mask >> 1;
-          if (bit_mask == 5'b00001) begin
-            state  <= FINISHED;
-            half   <= 1'b0;
-            done   <= 1'b1;
-            cmp_en <= 1'b0;
+          settled <= ~settled;
+          if (settled) begin
+
+            // Clear the bit under test when VREF is above VTRIM, then try the next
+            code <= (cmp ? (code & ~bit_mask) : code) | (bit_mask >> 1);
+            bit_mask <= bit_mask >> 1;
+            if (bit_mask == 5'b00001) begin
+              state  <= FINISHED;
+              half   <= 1'b0;
+              done   <= 1'b1;
+              cmp_en <= 1'b0;
+            end
           end
         end
 
@@ -90,6 +96,6 @@ module sar_trim (
   end
 
   assign cmp_clk = clk & clock_gate;
-  assign trim    = enable_sync[1] ? code : fuse;
+  assign trim    = (enable_sync[1] && state != IDLE) ? code : fuse;
 
 endmodule

@@ -9,8 +9,8 @@ COSIM = ROOT / "build" / "cosim" / "sar_trim_cosim.so"
 CLOCK_PERIOD_US = 10.0
 TRIM_ENABLE_US = 12.0
 PRETRIM_US = (8.0, 11.0)
-FINAL_US = (125.0, 135.0)
-STOP_US = 140.0
+FINAL_US = (185.0, 195.0)
+STOP_US = 200.0
 
 
 def preamble(title, corner, temperature=None):

@@ -212,35 +212,89 @@ def agreement(reference, temps_c, vref_transistors, code=MIDSCALE):
 
 # Mismatch
 
+def central_difference(plus, minus, step):
+    """Slopes from runs at +step and -step of each parameter."""
+    plus, minus, step = (np.asarray(values, dtype=float) for values in (plus, minus, step))
+    if not np.all(step > 0):
+        raise ModelError("difference: the step must be positive")
+    if plus.shape != minus.shape or not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise ModelError("difference: runs differ in shape or hold a non-finite value")
+    return (plus - minus) / (2 * step)
+
+
+def lagrange_rest(temp_c, cold, hot, low=T_LOW, high=T_HIGH):
+    """Parabola that is zero at 27 C and takes the given values at the two ends."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    return (cold * (temp_c - T_NOMINAL) * (temp_c - high) / ((low - T_NOMINAL) * (low - high))
+            + hot * (temp_c - T_NOMINAL) * (temp_c - low) / ((high - T_NOMINAL) * (high - low)))
+
+
 @dataclass(frozen=True)
-class Device:
-    """One matching-critical device: Pelgrom sigma and VREF sensitivity to its threshold at two temperatures."""
+class MismatchSource:
+    """One random parameter of one device: its sigma and VREF's sensitivity to it at -40, 27 and 125 C."""
 
     name: str
-    avt: float
-    area_um2: float
+    group: str
+    sigma: float
     sensitivity_cold: float
+    sensitivity_nominal: float
     sensitivity_hot: float
-    hot: float = T_HIGH
 
-    @property
-    def sigma(self):
-        return self.avt / np.sqrt(self.area_um2)
+    def __post_init__(self):
+        try:
+            values = np.array([self.sigma, self.sensitivity_cold, self.sensitivity_nominal, self.sensitivity_hot],
+                              dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ModelError(f"{self.name}: unreadable sigma or sensitivity") from exc
+        if not np.all(np.isfinite(values)) or values[0] < 0:
+            raise ModelError(f"{self.name}: sigma must be finite and not negative, sensitivities finite")
+
+    def ptat(self, temp_c):
+        """Part proportional to absolute temperature, which the trim takes out."""
+        return self.sensitivity_nominal * (np.asarray(temp_c, dtype=float) + KELVIN) / T0
+
+    def rest(self, temp_c):
+        """Part that the trim leaves, zero at 27 C."""
+        cold = self.sensitivity_cold - float(self.ptat(T_LOW))
+        hot = self.sensitivity_hot - float(self.ptat(T_HIGH))
+        return lagrange_rest(temp_c, cold, hot)
 
     def sensitivity(self, temp_c):
-        temp_c = np.asarray(temp_c, dtype=float)
-        slope = (self.sensitivity_hot - self.sensitivity_cold) / (self.hot - T_NOMINAL)
-        return self.sensitivity_cold + slope * (temp_c - T_NOMINAL)
+        return self.ptat(temp_c) + self.rest(temp_c)
 
 
-def draw_offsets(devices, temps_c, samples, rng):
+PARTS = ("ptat", "rest", "all")
+
+
+def source_sensitivities(sources, temps_c, part="all"):
+    """Matrix of sensitivities, shape (sources, temperatures)."""
+    if not sources:
+        raise ModelError("mismatch: no source to draw")
+    if part not in PARTS:
+        raise ModelError(f"mismatch: part is one of {', '.join(PARTS)}")
+    method = {"ptat": "ptat", "rest": "rest", "all": "sensitivity"}[part]
+    return np.array([np.broadcast_to(getattr(source, method)(temps_c), np.shape(temps_c)) for source in sources])
+
+
+def draw_offsets(sources, temps_c, samples, rng, part="all"):
     """VREF offset of each sample at each temperature, shape (samples, temperatures)."""
-    if not devices:
-        raise ModelError("mismatch: no device to draw")
-    sigma = np.array([device.sigma for device in devices])
-    shifts = rng.standard_normal((samples, len(devices))) * sigma
-    sensitivity = np.array([device.sensitivity(temps_c) for device in devices])
+    sensitivity = source_sensitivities(sources, temps_c, part)
+    sigma = np.array([source.sigma for source in sources])
+    shifts = rng.standard_normal((samples, len(sources))) * sigma
     return shifts @ sensitivity
+
+
+def group_sigmas(sources, temp_c, part="all"):
+    """{group: VREF sigma} of one part at one temperature, from the sum of variances."""
+    sensitivity = source_sensitivities(sources, np.array([temp_c], dtype=float), part)[:, 0]
+    groups = {}
+    for source, slope in zip(sources, sensitivity):
+        groups[source.group] = groups.get(source.group, 0.0) + (source.sigma * slope) ** 2
+    return {group: float(np.sqrt(variance)) for group, variance in groups.items()}
+
+
+def total_sigma(sigmas):
+    return float(np.sqrt(sum(value ** 2 for value in sigmas.values())))
 
 
 def offsets_at(offsets, temps_c, temp_c):
@@ -283,7 +337,7 @@ def worst_sample(drifts):
     return int(np.argmax(drifts))
 
 
-def trim_yield(reference, devices, target, comparator_sigma, samples=1000, seed=1, step=1.0,
+def trim_yield(reference, sources, target, comparator_sigma, samples=1000, seed=1, step=1.0,
                limit=DRIFT_LIMIT_PPM):
     """Share of trimmed mismatch samples whose box drift meets the limit."""
     rng = np.random.default_rng(seed)
@@ -291,7 +345,7 @@ def trim_yield(reference, devices, target, comparator_sigma, samples=1000, seed=
     codes = np.arange(2 ** TRIM_BITS)
     nominal = np.array([reference.vref(temps, code) for code in codes])
     nominal_27 = np.array([float(reference.vref(T_NOMINAL, code)) for code in codes])
-    offsets = draw_offsets(devices, temps, samples, rng)
+    offsets = draw_offsets(sources, temps, samples, rng)
     offsets_27 = offsets_at(offsets, temps, T_NOMINAL)
     comparator = rng.standard_normal(samples) * comparator_sigma
 

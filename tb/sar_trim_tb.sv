@@ -59,7 +59,7 @@ module sar_trim_tb;
     vtrim_mv = target_mv;
     expected = nearest_code(target_mv);
     trim_en = 1'b1;
-    repeat (14) @(posedge clk);
+    repeat (20) @(posedge clk);
     #1;
     check(done === 1'b1, "DONE after the search");
     check(half === 1'b0, "HALF low after the search");

@@ -121,7 +121,7 @@ def test_known_drift_of_synthetic_reference():
     expected = slope / level * 1e6
     print(f"synthetic VREF: {slope * 1e6:g} uV/K at {level} V, expected drift {expected:.2f} ppm/C")
     assert reference.vref(np.array(27.0)) == pytest.approx(level, abs=1e-12)
-    silent = [model.Device("none", 0.0, 1.0, 0.0, 0.0)]
+    silent = [model.MismatchSource("none", "none", 0.0, 0.0, 0.0, 0.0)]
     result = model.trim_yield(reference, silent, level, 0.0, samples=20, seed=3, limit=expected * 1.01)
     assert np.all(result.codes == 16)
     assert result.worst_drift == pytest.approx(expected, rel=1e-9)
@@ -132,29 +132,83 @@ def test_known_drift_of_synthetic_reference():
 
 def test_offset_that_is_flat_trims_into_a_slope():
     reference = linear_reference(0.0, 0.5)
-    device = model.Device("pair", 4.5e-3, 1.0, 1.0, 1.0)
-    result = model.trim_yield(reference, [device], 0.5, 0.0, samples=200, seed=5)
+    source = model.MismatchSource("pair", "stage", 4.5e-3, 1.0, 1.0, 1.0)
+    result = model.trim_yield(reference, [source], 0.5, 0.0, samples=200, seed=5)
     assert result.pretrim_sigma == pytest.approx(4.5e-3, rel=0.15)
     assert np.ptp(result.codes) > 2
     assert result.worst_drift > 20.0
 
 
-def test_offsets_follow_pelgrom_sigma():
-    devices = [model.Device("nmos", 7e-3, 100.0, 0.5, 0.5), model.Device("pmos", 4.5e-3, 400.0, -1.0, -2.0)]
-    assert devices[0].sigma == pytest.approx(0.7e-3)
-    assert devices[1].sigma == pytest.approx(0.225e-3)
-    assert devices[1].sensitivity(np.array(-40.0)) == pytest.approx(-1.0 + 67 / 98)
-    temps = np.array([27.0, 125.0])
-    offsets = model.draw_offsets(devices, temps, 40000, np.random.default_rng(7))
-    assert np.std(offsets[:, 0]) == pytest.approx(np.hypot(0.35e-3, 0.225e-3), rel=0.02)
-    assert np.std(offsets[:, 1]) == pytest.approx(np.hypot(0.35e-3, 0.45e-3), rel=0.02)
+def ptat_source(name, group, sigma, slope):
+    """Source whose sensitivity scales with absolute temperature."""
+    scale = [(temp + model.KELVIN) / model.T0 for temp in (model.T_LOW, model.T_NOMINAL, model.T_HIGH)]
+    return model.MismatchSource(name, group, sigma, *(slope * factor for factor in scale))
+
+
+def test_offsets_follow_source_sigma():
+    sources = [model.MismatchSource("nmos", "bias", 0.7e-3, 0.5, 0.5, 0.5),
+               model.MismatchSource("pmos", "stage", 0.225e-3, -0.5, -1.0, -2.0)]
+    temps = np.array([-40.0, 27.0, 125.0])
+    print("drawing 40000 samples of two sources")
+    offsets = model.draw_offsets(sources, temps, 40000, np.random.default_rng(7))
+    assert np.std(offsets[:, 0]) == pytest.approx(np.hypot(0.35e-3, 0.1125e-3), rel=0.02)
+    assert np.std(offsets[:, 1]) == pytest.approx(np.hypot(0.35e-3, 0.225e-3), rel=0.02)
+    assert np.std(offsets[:, 2]) == pytest.approx(np.hypot(0.35e-3, 0.45e-3), rel=0.02)
+
+
+def test_source_returns_its_three_sensitivities():
+    source = model.MismatchSource("mirror", "stage", 1e-3, 0.8, 1.1, 1.7)
+    temps = np.array([-40.0, 27.0, 125.0])
+    assert source.sensitivity(temps) == pytest.approx([0.8, 1.1, 1.7], abs=1e-12)
+    assert source.rest(27.0) == pytest.approx(0.0, abs=1e-15)
+    assert source.ptat(125.0) == pytest.approx(1.1 * (125 + model.KELVIN) / model.T0, rel=1e-12)
+
+
+def test_ptat_source_leaves_no_rest():
+    source = ptat_source("junction", "hbt", 0.1, -14e-3)
+    temps = np.arange(-40.0, 126.0, 5.0)
+    assert np.allclose(source.rest(temps), 0.0, atol=1e-15)
+    assert source.sensitivity(125.0) == pytest.approx(-14e-3 * (125 + model.KELVIN) / model.T0, rel=1e-12)
+
+
+def test_offset_that_is_ptat_trims_away():
+    reference = linear_reference(0.0, 0.5)
+    step = reference.trim.mean_step(27.0)
+    source = ptat_source("bias", "bias", 4 * step, 1.0)
+    result = model.trim_yield(reference, [source], 0.5, 0.0, samples=200, seed=5, limit=6.0)
+    print(f"PTAT offsets of {4 * step * 1e3:.2f} mV sigma, worst trimmed drift {result.worst_drift:.2f} ppm/C")
+    assert np.ptp(result.codes) > 4
+    assert result.yield_pct == 100.0
+
+
+def test_group_sigmas_split_ptat_and_rest():
+    sources = [ptat_source("a", "bias", 1e-3, 2.0), ptat_source("b", "bias", 1e-3, -2.0),
+               model.MismatchSource("c", "stage", 2e-3, 0.5, 1.0, 1.5)]
+    nominal = model.group_sigmas(sources, 27.0, "ptat")
+    assert nominal["bias"] == pytest.approx(np.sqrt(8) * 1e-3, rel=1e-12)
+    assert nominal["stage"] == pytest.approx(2e-3, rel=1e-12)
+    assert model.total_sigma(nominal) == pytest.approx(np.sqrt(12) * 1e-3, rel=1e-12)
+    hot = model.group_sigmas(sources, 125.0, "rest")
+    assert hot["bias"] == pytest.approx(0.0, abs=1e-15)
+    expected = 2e-3 * (1.5 - (125 + model.KELVIN) / model.T0)
+    assert hot["stage"] == pytest.approx(abs(expected), rel=1e-12)
+    both = model.group_sigmas(sources[::-1], 125.0, "rest")
+    assert both == pytest.approx(hot)
+
+
+def test_central_difference_known_slopes():
+    plus = np.array([0.5012, 0.4990, 0.5001])
+    minus = np.array([0.4988, 0.5010, 0.4999])
+    steps = np.array([1e-3, 1e-3, 1e-2])
+    assert model.central_difference(plus, minus, steps) == pytest.approx([1.2, -1.0, 0.01], rel=1e-9)
+    assert model.central_difference(minus, plus, steps) == pytest.approx([-1.2, 1.0, -0.01], rel=1e-9)
 
 
 def test_yield_repeats_with_the_seed():
     reference = linear_reference(0.0, 0.5)
-    device = model.Device("pair", 4.5e-3, 100.0, 1.0, 1.1)
-    first = model.trim_yield(reference, [device], 0.5, 0.25e-3, samples=50, seed=11)
-    second = model.trim_yield(reference, [device], 0.5, 0.25e-3, samples=50, seed=11)
+    source = model.MismatchSource("pair", "stage", 0.45e-3, 0.9, 1.0, 1.1)
+    first = model.trim_yield(reference, [source], 0.5, 0.25e-3, samples=50, seed=11)
+    second = model.trim_yield(reference, [source], 0.5, 0.25e-3, samples=50, seed=11)
     assert np.array_equal(first.drifts, second.drifts)
 
 
@@ -230,9 +284,31 @@ def test_bad_code_sweep_fails(damage):
         model.TrimFit.fit(cold, hot, np.resize(cold, 32) - 0.7e-3)
 
 
-def test_no_devices_fails():
+def test_no_sources_fails():
     with pytest.raises(ModelError):
         model.draw_offsets([], TEMPS, 10, np.random.default_rng(1))
+    with pytest.raises(ModelError):
+        model.group_sigmas([], 27.0)
+
+
+@pytest.mark.parametrize("values", [(-1e-3, 1.0, 1.0, 1.0), (1e-3, np.nan, 1.0, 1.0), (1e-3, 1.0, np.inf, 1.0),
+                                    (1e-3, 1.0, 1.0, "garbled"), (None, 1.0, 1.0, 1.0)])
+def test_garbled_source_fails(values):
+    print(f"building a source from {values}")
+    with pytest.raises(ModelError):
+        model.MismatchSource("bad", "bad", *values)
+
+
+def test_unknown_part_fails():
+    with pytest.raises(ModelError):
+        model.draw_offsets([ptat_source("a", "bias", 1e-3, 1.0)], TEMPS, 10, np.random.default_rng(1), part="tail")
+
+
+@pytest.mark.parametrize("plus, minus, step", [([1.0, 2.0], [1.0], 1e-3), ([1.0, np.nan], [1.0, 2.0], 1e-3),
+                                                ([1.0], [0.9], 0.0), ([1.0, 2.0], [0.9, 1.9], [1e-3, -1e-3])])
+def test_garbled_difference_fails(plus, minus, step):
+    with pytest.raises(ModelError):
+        model.central_difference(plus, minus, step)
 
 
 def test_empty_worst_fails():

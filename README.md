@@ -1,0 +1,81 @@
+# rumtrimref
+
+rumtrimref is a trimmed sub-bandgap voltage reference for the buck and LDO loops of a power-management chip on IHP SG13G2. It runs from the 3.3 V rail (2.2 to 3.6 V) over -40 to 125 C and is trimmed once, at 27 C, by an on-chip comparator and a SystemVerilog SAR search. A diode-connected npn13G2 gives VBE, a two-transistor PMOS divider scales it, and a chain of four unbalanced PMOS pairs adds a PTAT step n phi_t ln(K1 K2) each. The last pair's K2 mirror holds the 5-bit trim array. Every bias comes from a self-biased specific-current (ISQ) source, and the circuit uses no resistor.
+
+## Block diagram
+
+```
+VDD ──┬────────────┬───────────────┬───────────────┬──────────────────────┐
+      │            │               │               │                      │
+  isq_bias ─pbias,pcas─► ctat_junction ─vbe─► vdiv ─vdiv─► ptat_stage x3 ─v3─► ptat_trim_stage ──► VREF
+  (ISQ source,           (npn13G2 diode,     (2 lv PMOS,   (K2 = 10/6,        (5-bit K2 array,
+   start-up)              1 uA)               one n-well)   2 pF MIM each)     half-step segment)
+                                                                                     │
+VTRIM (tester, 1 kohm) ────────────────────────────────────────────────► trim_comparator ──CMP_OUT──► sar_trim (DVDD)
+                                                                 TRIM[4:0], HALF ◄─────────────────────┘  CODE[4:0], DONE
+```
+
+The leaf cells are xschem schematics in `xschem/`, typed out by the generator scripts beside them. The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
+
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads, from one run of `signoff run signoff/rumtrimref.toml` (the CI run). The layout is not drawn yet, so no figure comes from an extracted layout. The error-model rows come from the model, fitted at each corner from block benches of that run.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 21.9 to 26.9 ppm/C | tt, slow_cold, fast_hot | schematic, drift bench |
+| Drift after trim, 20 mismatch samples | at most 75 ppm/C | see the closing line below | tt | schematic, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.24 to +0.37% | tt | schematic, search bench |
+| VREF before trim, 20 mismatch samples | reported | 504.9 mV mean, 6.4 mV sigma | tt, code 16 | schematic, search bench |
+| Search at each corner | within +-0.6% | +0.04% (tt), +0.36% (slow_cold), -0.50% (fast_hot) | each corner | schematic, search bench |
+| Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.011 to 0.049 %/V | three corners | schematic, line bench |
+| Supply current, comparator off | at most 8 uA | 4.67 uA | tt | schematic, idd bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 36.7 to 65.2 us | three corners, 2.2 and 3.6 V | schematic, startup bench |
+| Phase margin of the four stage loops | at least 45 deg | 58.1 to 59.8 deg | three corners, codes 0, 16, 31 | schematic, stability bench |
+| Trim yield, 1000 samples | at least 99% | 100% | three corners | model, model bench |
+| Model against transistors, midscale | within 1 mV | 0.34 to 0.48 mV | three corners | model and schematic, model bench |
+| SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
+| Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 269 to 331 uVrms | three corners | schematic, noise bench |
+| Drift at typical (stretch) | at most 40 ppm/C | 21.9 ppm/C | tt | schematic, drift bench |
+
+The project's own rows add the trim steps (monotonic, largest step 1.04 times the mean at 27 C and 125 C), the trim range (-19 to -28 mV and +16 to +25 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run.
+
+## The nominal value
+
+The specification asks for about 0.7 V. This design does not reach it. The zero-TC voltage of a junction and a two-transistor divider is VBE_ext n/(n + 1) at most (the PMOS divider, adopted for this reason). The junction and divider alone give 0.5594 V at tt. The PTAT steps, whose pairs run near inversion level 2, are not pure PTAT and lower the zero-TC voltage of the whole reference further, to 0.5067 V (tt, schematic, zero_tc bench). That is the trim target, held once in `netlist/target.spice`. The gap to 0.7 V stays on the pending list as unmet.
+
+## Trim procedure
+
+The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5067 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF, waits two clocks and then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 14 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
+
+DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up limit of 100 us counts from the ramp. While DVDD is absent the trim array sits at midscale and VREF stays inside the trim range.
+
+## Quick start
+
+Two commands do all the set-up on a fresh machine (they install the Python packages and any missing Debian tools, then build what they need). The first runs the typical trim search and prints the code and the trimmed VREF. The second passes the tests.
+
+```
+make trim
+make test
+```
+
+`bash .ci/run` does what CI does: it builds everything from source, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the tests.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every row not yet met and every part of the specification not yet built, each with its reason. The layout, its configuration of kind analog and the extracted drift are among them, so the drift row is met on the schematic only.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells and their generators |
+| `netlist/` | the top level and the trim target |
+| `rtl/`, `tb/` | SAR logic, its d_cosim wrapper and its Icarus benches |
+| `benches/` | the benches that signoff runs, and block benches in `benches/blocks/` |
+| `rumtrim/` | measurement, simulation and error-model code |
+| `flow/` | the stock OpenROAD flow for the SAR and its timing script |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, planted faults in `tests/faults/` |
+| `doc/` | the design review and the notes on design failures |
