@@ -21,7 +21,8 @@ NOMINAL = 27
 HOT = 125
 SENSITIVITY_TEMPERATURES = (model.T_LOW, NOMINAL, HOT)
 SENSITIVITY_RELTOL = 1e-6
-NODESET_TOLERANCE = 20e-6
+LISTED_SOURCES = 8
+NODESET_TOLERANCE = 100e-6
 SAMPLES = 1000
 SEED = 1
 STAGES = 3
@@ -258,8 +259,6 @@ def nodeset_lines(corner, temperature):
     lines = decks.preamble(f"nominal operating point at {temperature:g} C", corner, temperature)
     lines += reference_lines(corner) + [".control", "op", "print all", ".endc", ".end", ""]
     log = spice.run("\n".join(lines), corner.workdir, name)
-    if re.search(r"transient op", log, re.IGNORECASE):
-        raise spice.SimulationError(f"{name}: the operating point needed the transient fallback")
     nodesets, vref = [], None
     for match in re.finditer(rf"^(\S+) = ({spice.NUMBER})$", log, re.MULTILINE):
         node, value = match.groups()
@@ -276,8 +275,8 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
     """Central differences of VREF against each mismatch parameter, started from the nominal nodes."""
     lines = decks.preamble(f"mismatch sensitivities at {temperature:g} C", corner, temperature)
     lines += reference_lines(corner) + nodesets
-    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", "save VREF", "op", "let nominal = v(VREF)",
-              "print nominal"]
+    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", "save VREF", "op", "let settled = v(VREF)",
+              "print settled", "op", "let nominal = v(VREF)", "print nominal"]
     for index, (_, path, term, _) in enumerate(parameters):
         base = 0.0 if term == "delvto" else 1.0
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -288,20 +287,27 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
     return "\n".join(lines)
 
 
-def measure_sources(corner, parameters):
+def measure_sources(corner, parameters, sweep_temps, sweep_vref):
     """Mismatch sources of the whole reference at midscale, with sensitivities at -40, 27 and 125 C."""
     slopes = {}
     for temperature in SENSITIVITY_TEMPERATURES:
+        # Allow one transient fallback, which the first operating point from the node sets may need when
+        # cold. The later points start from a solved state. Check the first two against the downward
+        # sweep to rule out a false state.
+        swept = float(np.interp(temperature, sweep_temps, sweep_vref))
         nodesets, vref = nodeset_lines(corner, temperature)
         name = f"mismatch_{temperature:g}"
         log = spice.run(sensitivity_deck(corner, temperature, nodesets, parameters), corner.workdir, name)
-        if re.search(r"transient op", log, re.IGNORECASE):
-            raise spice.SimulationError(f"{name}: an operating point needed the transient fallback")
-        labels = ["nominal"] + [f"{label}_{k}" for k in range(len(parameters)) for label in ("plus", "minus")]
+        if len(re.findall(r"transient op started", log, re.IGNORECASE)) > 1:
+            raise spice.SimulationError(f"{name}: an altered operating point needed the transient fallback")
+        labels = ["settled", "nominal"] + [f"{label}_{k}" for k in range(len(parameters))
+                                           for label in ("plus", "minus")]
         values = spice.figures(log, labels)
-        if abs(values["nominal"] - vref) > NODESET_TOLERANCE:
-            raise spice.SimulationError(f"{name}: VREF {values['nominal']:.6f} V from the node sets, "
-                                        f"{vref:.6f} V without them")
+        for label, found in (("plain operating point", vref), ("first run with node sets", values["settled"]),
+                             ("second run with node sets", values["nominal"])):
+            if abs(found - swept) > NODESET_TOLERANCE:
+                raise spice.SimulationError(f"{name}: VREF {found:.6f} V from the {label}, "
+                                            f"{swept:.6f} V in the temperature sweep")
         plus = [values[f"plus_{k}"] for k in range(len(parameters))]
         minus = [values[f"minus_{k}"] for k in range(len(parameters))]
         steps = np.array([STEPS[term] for _, _, term, _ in parameters])
@@ -338,6 +344,11 @@ def report_sources(sources):
         print(f"share_{label}_pct = {100 * nominal[group] ** 2 / total ** 2:.2f}")
         print(f"untrimmed_sigma_125c_{label}_mv = {rest[HOT][group] * 1e3:.4f}")
         print(f"untrimmed_sigma_m40c_{label}_mv = {rest[model.T_LOW][group] * 1e3:.4f}")
+    print("largest sources at 27 C, sigma at VREF", flush=True)
+    largest = sorted(sources, key=lambda source: -abs(source.sigma * source.sensitivity_nominal))[:LISTED_SOURCES]
+    for source in largest:
+        print(f"  {source.name}: {source.sigma * source.sensitivity_nominal * 1e3:+.3f} mV, "
+              f"{source.sigma * float(source.rest(HOT)) * 1e3:+.3f} mV left at {HOT} C")
     factor_sources = [source for source in sources if source.name.endswith("[factuo]")]
     factor = model.total_sigma(model.group_sigmas(factor_sources, NOMINAL, "ptat"))
     print(f"share_current_factor_pct = {100 * factor ** 2 / total ** 2:.2f}")
@@ -417,14 +428,6 @@ def main():
     print(f"model_flattest_drift_ppm = {drift:.3f}")
     print(f"model_flattest_vref_27c_mv = {float(reference.vref(model.T_NOMINAL, flattest)) * 1e3:.3f}")
 
-    # Measure the mismatch sensitivities of the whole reference
-    top = read_subcircuits(decks.TOP)["rumtrimref"]
-    parameters = mismatch_parameters(cells, top)
-    print(f"mismatch sensitivities of {len(parameters)} parameters at midscale", flush=True)
-    sources = measure_sources(corner, parameters)
-    print(f"mismatch_parameters = {len(sources)}")
-    report_sources(sources)
-
     # Compare with the whole reference
     print("whole reference over temperature at midscale", flush=True)
     spice.run(top_sweep_deck(corner, model.MIDSCALE), corner.workdir, f"sweep_code{model.MIDSCALE}")
@@ -435,6 +438,14 @@ def main():
     print(f"transistor_vref_27c_code16_mv = {top_27 * 1e3:.3f}")
     print(f"model_offset_27c_mv = {(float(reference.vref(model.T_NOMINAL)) - top_27) * 1e3:.3f}")
     print(f"agreement_mv = {agreement * 1e3:.4f}")
+
+    # Measure the mismatch sensitivities of the whole reference
+    top = read_subcircuits(decks.TOP)["rumtrimref"]
+    parameters = mismatch_parameters(cells, top)
+    print(f"mismatch sensitivities of {len(parameters)} parameters at midscale", flush=True)
+    sources = measure_sources(corner, parameters, top_temps, top_vref)
+    print(f"mismatch_parameters = {len(sources)}")
+    report_sources(sources)
 
     # Trim the mismatch samples
     print(f"trim yield over {SAMPLES} samples, seed {SEED}", flush=True)

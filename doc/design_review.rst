@@ -21,7 +21,8 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        trim range.
      - Blocks search and drift
      - The trim target is the measured zero-TC voltage, kept once in netlist/target.spice and
-       read by every bench. The divider became the PMOS form of R1, which raises the target.
+       read by every bench. The divider became the PMOS form of R1, which raises the target,
+       and the target is the zero-TC voltage of the whole reference (0.5154 V at tt).
        The remaining gap to 0.7 V is listed as unmet.
      - vztc block bench; pending row for the nominal value
    * - F2
@@ -120,11 +121,12 @@ the leaf cells and the whole reference. No limit of the specification was eased 
      - The SAR waits a whole clock more on each trial code, so VREF has one and a half periods.
      - search rows
    * - D6
-     - Found in design. The transistor mismatch run gives 6.4 mV sigma of VREF before trim,
-       mostly non-PTAT, against the plan's 1.3 mV. The PTAT trim turns it into slope, and 3 of
-       20 samples miss the drift limit after trim. The model's first mismatch draw saw only
-       0.95 mV.
-     - Risks trim yield
-     - Open. The devices behind the spread are being traced before a resize, and the model's
-       mismatch draw is being widened to cover every device.
-     - drift_mismatch row (listed as pending); model bench
+     - Found in design. The transistor mismatch run gave 6.4 mV sigma of VREF before trim,
+       mostly non-PTAT, against the plan's 1.3 mV. The PTAT trim turned it into slope, and 3 of
+       20 samples missed the drift limit after trim. The model's first mismatch draw saw only
+       0.95 mV because it left the bias source out.
+     - Missed trim yield
+     - The model now draws every MOS and the HBT, and traced 94% of the variance to the small
+       core devices of isq_bias, which were enlarged at constant W/L. The sigma fell to 2.4 mV
+       (model 2.8 mV) and the worst of 20 samples to 40 ppm/C.
+     - drift_mismatch row; trim_yield row; model bench

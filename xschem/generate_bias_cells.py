@@ -134,41 +134,41 @@ def isq_bias():
     sheet.ports(["vdd", "vss", "pbias", "pcas"])
 
     # Core loop legs on pcore
-    core = ("1.2u", "12u")
+    core = ("2.4u", "24u")
     leg(sheet, 0, -600, "D", "pcore", "pcore", core, ("1u", "1u"),
-        ("S 0.1 at 12 um2: a small pcore keeps the loop time constant near 1 us",
+        ("S 0.1 at 58 um2: sized for matching, the loop current sets every step",
          "low-voltage cascode diode"))
     leg(sheet, 500, -600, "A", "pcore", "vg", core, ("1u", "1u"), ("same as MPDS", "same as MPDC"))
-    leg(sheet, 1000, -600, "B", "pcore", "vn", ("4.8u", "12u"), ("4u", "1u"),
+    leg(sheet, 1000, -600, "B", "pcore", "vn", ("9.6u", "24u"), ("4u", "1u"),
         ("4 x MPDS: four times the current into vn, whose gates load it with about 3 pF", "4 x MPDC"))
 
     # Thermal voltage generator
-    sheet.mos("sg13_hv_nmos", 1000, -200, "MN4", "80u", "2u", {"d": "vn", "g": "vn", "s": "vss", "b": "vss"},
-              "S 40 at 4 I: weak inversion diode, ng 4", ng=4)
-    sheet.mos("sg13_hv_nmos", 0, -200, "MN5", "160u", "2u", {"d": "dn5", "g": "vn", "s": "vx", "b": "vss"},
-              "S 80 at I = 2 x MN4 at a quarter of its current: vx = phi_t ln 8, ng 8", ng=8)
+    sheet.mos("sg13_hv_nmos", 1000, -200, "MN4", "160u", "4u", {"d": "vn", "g": "vn", "s": "vss", "b": "vss"},
+              "S 40 at 4 I: weak inversion diode, 640 um2 against vx offset, ng 8", ng=8)
+    sheet.mos("sg13_hv_nmos", 0, -200, "MN5", "320u", "4u", {"d": "dn5", "g": "vn", "s": "vx", "b": "vss"},
+              "S 80 at I = 2 x MN4 at a quarter of its current: vx = phi_t ln 8, ng 16", ng=16)
     sheet.mos("sg13_hv_nmos", 0, -360, "MN5C", "8u", "4u", {"d": "pcore", "g": "vcb", "s": "dn5", "b": "vss"},
               "cascode: holds MN5's drain near vn. With the drain on pcore, DIBL moved I by 15 % over the supply range. L 4u for gain")
 
     # Specific-current cell
-    sheet.mos("sg13_hv_nmos", 500, -200, "MN2", "2u", "3.5u", {"d": "vg", "g": "vg", "s": "vx", "b": "vss"},
-              "L 3.5u: moderate inversion, sets 100 nA at tt")
-    sheet.mos("sg13_hv_nmos", 500, 0, "MN3", "2u", "3.5u", {"d": "vx", "g": "vg", "s": "vss", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 500, -200, "MN2", "8u", "14u", {"d": "vg", "g": "vg", "s": "vx", "b": "vss"},
+              "S 0.57 at 112 um2: moderate inversion sets 100 nA at tt; the area holds the current's mismatch near 1%")
+    sheet.mos("sg13_hv_nmos", 500, 0, "MN3", "8u", "14u", {"d": "vx", "g": "vg", "s": "vss", "b": "vss"},
               "triode under MN2, carries 2 I; S equal to MN2")
 
     # Output mirror onto the chip's pbias
     unit_leg(sheet, 1500, -600, "O", "pbias", "pbias", units=OUTPUT_UNITS,
              notes=("%d unit legs as one: the output diode drives about 8 pF of unit-leg gates" % OUTPUT_UNITS,
                     "cascode of the output diode, as in a unit leg"))
-    sheet.mos("sg13_hv_nmos", 1500, -200, "MNO", "80u", "2u", {"d": "dno", "g": "vn", "s": "vss", "b": "vss"},
-              "copy of MN4: sinks %d units from the output diode" % OUTPUT_UNITS, ng=4)
+    sheet.mos("sg13_hv_nmos", 1500, -200, "MNO", "160u", "4u", {"d": "dno", "g": "vn", "s": "vss", "b": "vss"},
+              "copy of MN4: sinks %d units from the output diode" % OUTPUT_UNITS, ng=8)
     sheet.mos("sg13_hv_nmos", 1500, -360, "MNOC", "16u", "2u", {"d": "pbias", "g": "vcb", "s": "dno", "b": "vss"},
               "cascode at the density of MN5C: MNO's drain sits near vn, as MN4's does", ng=2)
 
     # Cascode bias
     sheet.mos("sg13_hv_pmos", 2000, -600, "MPP", "1u", "40u", {"d": "pcas", "g": "pcas", "s": "vdd", "b": "vdd"},
               "S 1/40: VSG about 0.3 V above the unit source, keeps it saturated")
-    sheet.mos("sg13_hv_nmos", 2000, -200, "MNC", "20u", "2u", {"d": "dnc", "g": "vn", "s": "vss", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 2000, -200, "MNC", "40u", "4u", {"d": "dnc", "g": "vn", "s": "vss", "b": "vss"},
               "quarter of MN4: one unit into MPP")
     sheet.mos("sg13_hv_nmos", 2000, -360, "MNCC", "4u", "2u", {"d": "pcas", "g": "vcb", "s": "dnc", "b": "vss"},
               "cascode: keeps the MPP current, and so pcas, off the supply")
@@ -178,7 +178,7 @@ def isq_bias():
         ("same as MPDS: one loop current into the cascode bias", "same as MPDC"))
     sheet.mos("sg13_hv_nmos", 3500, -360, "MNE1", "8u", "4u", {"d": "vcb", "g": "vcb", "s": "vc1", "b": "vss"},
               "same size and current as MN5C: the cascodes' VGS cancels")
-    sheet.mos("sg13_hv_nmos", 3500, -200, "MNE2", "20u", "2u", {"d": "vc1", "g": "vc1", "s": "vss", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 3500, -200, "MNE2", "40u", "4u", {"d": "vc1", "g": "vc1", "s": "vss", "b": "vss"},
               "density of MN4: the cascoded drains sit at vn")
     sheet.text(3560, -120, "Keep a whole loop current here: with a quarter, ngspice found no operating point at slow_cold")
 
@@ -190,8 +190,8 @@ def isq_bias():
                 % (PULLUP_STACK, PULLUP_L)) if i == 0 else ""
         sheet.mos("sg13_hv_pmos", 2500, -600 + 120 * i, "MPU%d" % (i + 1), "0.3u", PULLUP_L,
                   {"d": bottom, "g": "vss", "s": top, "b": "vdd"}, note)
-    sheet.mos("sg13_hv_nmos", 2500, 0, "MNK", "40u", "2u", {"d": "st", "g": "vn", "s": "vss", "b": "vss"},
-              "half of MN4: sinks 2 I, releases st once the loop runs above about a quarter of its current", ng=2)
+    sheet.mos("sg13_hv_nmos", 2500, 0, "MNK", "80u", "4u", {"d": "st", "g": "vn", "s": "vss", "b": "vss"},
+              "half of MN4: sinks 2 I, releases st once the loop runs above about a quarter of its current", ng=4)
     sheet.cmim(2500, 200, "CST", "6u", "6u", "vdd", "st",
                "about 50 fF: lifts st during a fast ramp; a larger kick overshoots the loop")
     sheet.mos("sg13_hv_nmos", 3000, -600, "MNS1", "0.5u", "10u", {"d": "pcore", "g": "st", "s": "vss", "b": "vss"},

@@ -8,19 +8,19 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=pcas}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPDS l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPDS l=24u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=md}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pcore}
 C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {S 0.1 at 12 um2: a small pcore keeps the loop time constant near 1 us} 60 -620 0 0 0.20 0.20 {}
+T {S 0.1 at 58 um2: sized for matching, the loop current sets every step} 60 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MPDC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=pcore}
 C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 20 -510 0 1 {name=l7 lab=md}
 C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=vdd}
 T {low-voltage cascode diode} 60 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MPAS l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MPAS l=24u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -570 0 1 {name=l9 lab=ma}
 C {lab_pin.sym} 480 -600 0 0 {name=l10 lab=pcore}
 C {lab_pin.sym} 520 -630 0 1 {name=l11 lab=vdd}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 480 -480 0 0 {name=l14 lab=pcas}
 C {lab_pin.sym} 520 -510 0 1 {name=l15 lab=ma}
 C {lab_pin.sym} 520 -480 0 1 {name=l16 lab=vdd}
 T {same as MPDC} 560 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MPBS l=12u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MPBS l=24u w=9.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -570 0 1 {name=l17 lab=mb}
 C {lab_pin.sym} 980 -600 0 0 {name=l18 lab=pcore}
 C {lab_pin.sym} 1020 -630 0 1 {name=l19 lab=vdd}
@@ -44,31 +44,31 @@ C {lab_pin.sym} 980 -480 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 1020 -510 0 1 {name=l23 lab=mb}
 C {lab_pin.sym} 1020 -480 0 1 {name=l24 lab=vdd}
 T {4 x MPDC} 1060 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MN4 l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MN4 l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l25 lab=vn}
 C {lab_pin.sym} 980 -200 0 0 {name=l26 lab=vn}
 C {lab_pin.sym} 1020 -170 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l28 lab=vss}
-T {S 40 at 4 I: weak inversion diode, ng 4} 1060 -220 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN5 l=2u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {S 40 at 4 I: weak inversion diode, 640 um2 against vx offset, ng 8} 1060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN5 l=4u w=320u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=dn5}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=vn}
 C {lab_pin.sym} 20 -170 0 1 {name=l31 lab=vx}
 C {lab_pin.sym} 20 -200 0 1 {name=l32 lab=vss}
-T {S 80 at I = 2 x MN4 at a quarter of its current: vx = phi_t ln 8, ng 8} 60 -220 0 0 0.20 0.20 {}
+T {S 80 at I = 2 x MN4 at a quarter of its current: vx = phi_t ln 8, ng 16} 60 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -360 0 0 {name=MN5C l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l33 lab=pcore}
 C {lab_pin.sym} -20 -360 0 0 {name=l34 lab=vcb}
 C {lab_pin.sym} 20 -330 0 1 {name=l35 lab=dn5}
 C {lab_pin.sym} 20 -360 0 1 {name=l36 lab=vss}
 T {cascode: holds MN5's drain near vn. With the drain on pcore, DIBL moved I by 15 % over the supply range. L 4u for gain} 60 -380 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MN2 l=3.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MN2 l=14u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l37 lab=vg}
 C {lab_pin.sym} 480 -200 0 0 {name=l38 lab=vg}
 C {lab_pin.sym} 520 -170 0 1 {name=l39 lab=vx}
 C {lab_pin.sym} 520 -200 0 1 {name=l40 lab=vss}
-T {L 3.5u: moderate inversion, sets 100 nA at tt} 560 -220 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=3.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {S 0.57 at 112 um2: moderate inversion sets 100 nA at tt; the area holds the current's mismatch near 1%} 560 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MN3 l=14u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l41 lab=vx}
 C {lab_pin.sym} 480 0 0 0 {name=l42 lab=vg}
 C {lab_pin.sym} 520 30 0 1 {name=l43 lab=vss}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1480 -480 0 0 {name=l50 lab=pcas}
 C {lab_pin.sym} 1520 -510 0 1 {name=l51 lab=mo}
 C {lab_pin.sym} 1520 -480 0 1 {name=l52 lab=vdd}
 T {cascode of the output diode, as in a unit leg} 1560 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNO l=2u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -200 0 0 {name=MNO l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l53 lab=dno}
 C {lab_pin.sym} 1480 -200 0 0 {name=l54 lab=vn}
 C {lab_pin.sym} 1520 -170 0 1 {name=l55 lab=vss}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1980 -600 0 0 {name=l62 lab=pcas}
 C {lab_pin.sym} 2020 -630 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2020 -600 0 1 {name=l64 lab=vdd}
 T {S 1/40: VSG about 0.3 V above the unit source, keeps it saturated} 2060 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MNC l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MNC l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l65 lab=dnc}
 C {lab_pin.sym} 1980 -200 0 0 {name=l66 lab=vn}
 C {lab_pin.sym} 2020 -170 0 1 {name=l67 lab=vss}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1980 -360 0 0 {name=l70 lab=vcb}
 C {lab_pin.sym} 2020 -330 0 1 {name=l71 lab=dnc}
 C {lab_pin.sym} 2020 -360 0 1 {name=l72 lab=vss}
 T {cascode: keeps the MPP current, and so pcas, off the supply} 2060 -380 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -600 0 0 {name=MPES l=12u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -600 0 0 {name=MPES l=24u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -570 0 1 {name=l73 lab=me}
 C {lab_pin.sym} 3480 -600 0 0 {name=l74 lab=pcore}
 C {lab_pin.sym} 3520 -630 0 1 {name=l75 lab=vdd}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 3480 -360 0 0 {name=l82 lab=vcb}
 C {lab_pin.sym} 3520 -330 0 1 {name=l83 lab=vc1}
 C {lab_pin.sym} 3520 -360 0 1 {name=l84 lab=vss}
 T {same size and current as MN5C: the cascodes' VGS cancels} 3560 -380 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -200 0 0 {name=MNE2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -200 0 0 {name=MNE2 l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -230 0 1 {name=l85 lab=vc1}
 C {lab_pin.sym} 3480 -200 0 0 {name=l86 lab=vc1}
 C {lab_pin.sym} 3520 -170 0 1 {name=l87 lab=vss}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2520 -330 0 1 {name=l97 lab=st}
 C {lab_pin.sym} 2480 -360 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 2520 -390 0 1 {name=l99 lab=su2}
 C {lab_pin.sym} 2520 -360 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNK l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=MNK l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l101 lab=st}
 C {lab_pin.sym} 2480 0 0 0 {name=l102 lab=vn}
 C {lab_pin.sym} 2520 30 0 1 {name=l103 lab=vss}

@@ -43,11 +43,11 @@ The project's own rows add the trim steps (monotonic, largest step 1.04 times th
 
 ## The nominal value
 
-The specification asks for about 0.7 V. This design does not reach it. The zero-TC voltage of a junction and a two-transistor divider is VBE_ext n/(n + 1) at most (the PMOS divider, adopted for this reason). The junction and divider alone give 0.5594 V at tt. The PTAT steps, whose pairs run near inversion level 2, are not pure PTAT and lower the zero-TC voltage of the whole reference further, to 0.5067 V (tt, schematic, zero_tc bench). That is the trim target, held once in `netlist/target.spice`. The gap to 0.7 V stays on the pending list as unmet.
+The specification asks for about 0.7 V. This design does not reach it. The zero-TC voltage of a junction and a two-transistor divider is VBE_ext n/(n + 1) at most (the PMOS divider, adopted for this reason). The junction and divider alone give 0.5594 V at tt. The PTAT steps, whose pairs run near inversion level 2, are not pure PTAT and lower the zero-TC voltage of the whole reference further, to 0.5154 V (tt, schematic, zero_tc bench). That is the trim target, held once in `netlist/target.spice`. The gap to 0.7 V stays on the pending list as unmet.
 
 ## Trim procedure
 
-The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5067 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF, waits two clocks and then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 14 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
+The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5154 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF, waits two clocks and then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 14 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
 
 DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up limit of 100 us counts from the ramp. While DVDD is absent the trim array sits at midscale and VREF stays inside the trim range.
 

@@ -10,4 +10,4 @@ The trim target in the netlist was still 0.5209 V, while the cells of that momen
 
 ## Fix
 
-The target was measured again with the zero_tc bench and is now 0.5067 V. With that target and the cells that followed (ten diode units over six output units in ptat_stage), the model bench gives 100 % at tt, slow_cold and fast_hot. The bench also prints yield_at_flattest_target_pct, the yield with the model's own flattest setting as the target, so a target that has fallen behind the cells shows as a gap between the two yields.
+The target was measured again with the zero_tc bench and became 0.5067 V (0.5154 V after the later resize of isq_bias). With that target and the cells that followed (ten diode units over six output units in ptat_stage), the model bench gives 100 % at tt, slow_cold and fast_hot. The bench also prints yield_at_flattest_target_pct, the yield with the model's own flattest setting as the target, so a target that has fallen behind the cells shows as a gap between the two yields.

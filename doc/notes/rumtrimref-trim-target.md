@@ -10,4 +10,4 @@ The pairs run near inversion level 2, so each step is not a pure PTAT voltage. A
 
 ## Fix
 
-The trim target is the zero-TC voltage of the whole reference: the VREF at 27 C of the trim setting that gives the smallest box over -40 to 125 C at tt. The zero_tc bench measures it and netlist/target.spice holds it for every bench. With the present cells it is 0.5067 V at code 18.3, with a best box of 21.5 ppm/C (schematic, tt, `signoff sim signoff/rumtrimref.toml zero_tc --corner tt`). The bench also prints target_offset_mv, the difference between the stored target and a fresh measurement, so a change of the design that moves the target shows at once.
+The trim target is the zero-TC voltage of the whole reference: the VREF at 27 C of the trim setting that gives the smallest box over -40 to 125 C at tt. The zero_tc bench measures it and netlist/target.spice holds it for every bench. With the present cells it is 0.5154 V at code 16.6, with a best box of 22.0 ppm/C (schematic, tt, `signoff sim signoff/rumtrimref.toml zero_tc --corner tt`). The bench also prints target_offset_mv, the difference between the stored target and a fresh measurement, so a change of the design that moves the target shows at once.
