@@ -23,23 +23,25 @@ Every figure below comes from the schematic, with estimated wire loads, from one
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 21.9 to 26.9 ppm/C | tt, slow_cold, fast_hot | schematic, drift bench |
-| Drift after trim, 20 mismatch samples | at most 75 ppm/C | see the closing line below | tt | schematic, drift bench |
-| VREF after the search, 20 mismatch samples | within +-0.6% | -0.24 to +0.37% | tt | schematic, search bench |
-| VREF before trim, 20 mismatch samples | reported | 504.9 mV mean, 6.4 mV sigma | tt, code 16 | schematic, search bench |
-| Search at each corner | within +-0.6% | +0.04% (tt), +0.36% (slow_cold), -0.50% (fast_hot) | each corner | schematic, search bench |
-| Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.011 to 0.049 %/V | three corners | schematic, line bench |
-| Supply current, comparator off | at most 8 uA | 4.67 uA | tt | schematic, idd bench |
-| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 36.7 to 65.2 us | three corners, 2.2 and 3.6 V | schematic, startup bench |
-| Phase margin of the four stage loops | at least 45 deg | 58.1 to 59.8 deg | three corners, codes 0, 16, 31 | schematic, stability bench |
-| Trim yield, 1000 samples | at least 99% | 100% | three corners | model, model bench |
-| Model against transistors, midscale | within 1 mV | 0.34 to 0.48 mV | three corners | model and schematic, model bench |
+| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 24.5 to 28.9 ppm/C | tt, slow_cold, fast_hot | schematic, drift bench |
+| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 22.1 to 40.3 ppm/C | tt | schematic, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.22 to +0.17% | tt | schematic, search bench |
+| VREF before trim, 20 mismatch samples | reported | 514.2 mV mean, 2.4 mV sigma | tt, code 16 | schematic, search bench |
+| Search at each corner | within +-0.6% | +0.12% (tt), -0.06% (slow_cold), +0.03% (fast_hot) | each corner | schematic, search bench |
+| Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.009 to 0.046 %/V | three corners | schematic, line bench |
+| Supply current, comparator off | at most 8 uA | 5.41 uA | tt | schematic, idd bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 36.5 to 41.6 us | three corners, 2.2 and 3.6 V | schematic, startup bench |
+| Phase margin of the four stage loops | at least 45 deg | 57.7 to 59.4 deg | three corners, codes 0, 16, 31 | schematic, stability bench |
+| Trim yield, 1000 samples | at least 99% | 100% (tt, slow_cold), 99.9% (fast_hot) | three corners | model, model bench |
+| Model against transistors, midscale | within 1 mV | 0.27 to 0.41 mV | three corners | model and schematic, model bench |
 | SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
 | Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 269 to 331 uVrms | three corners | schematic, noise bench |
-| Drift at typical (stretch) | at most 40 ppm/C | 21.9 ppm/C | tt | schematic, drift bench |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 160 to 195 uVrms | three corners | schematic, noise bench |
+| Drift at typical (stretch) | at most 40 ppm/C | 24.6 ppm/C | tt | schematic, drift bench |
 
-The project's own rows add the trim steps (monotonic, largest step 1.04 times the mean at 27 C and 125 C), the trim range (-19 to -28 mV and +16 to +25 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run.
+The model's VREF sigma before trim is 2.8 mV at every corner, against the 2.4 mV of the 20 transistor samples. About two thirds of its variance still comes from the bias source and about a quarter from the area of the junction.
+
+The project's own rows add the trim steps (monotonic, largest step 1.04 times the mean at 27 C and 125 C), the trim range (-20 to -29 mV and +17 to +26 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run.
 
 ## The nominal value
 
