@@ -10,35 +10,13 @@ from rumtrim import decks, measure, spice
 from rumtrim.benchenv import Corner
 from search import run_search
 
-TEMPERATURE_STEP = 5
-
-
-def sweep_deck(corner, code):
-    lines = decks.preamble("rumtrimref drift sweep", corner)
-    lines += [
-        f"vvdd VDD 0 {corner.vdd:g}",
-        f"vdvdd DVDD 0 {corner.dvdd:g}",
-        "vtrim_pin VTRIM 0 {vztc}",
-        *decks.static_trim_sources(code, corner.dvdd),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
-        "cload VREF 0 1p",
-        ".control",
-        "save VREF",
-        f"dc temp 125 -40 -{TEMPERATURE_STEP}",
-        "wrdata drift.dat v(VREF)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
 
 def main():
     corner = Corner.from_environment()
     print(f"drift at {corner.name}: search at 27 C", flush=True)
     code, _, _ = run_search(corner, temperature=27, name="drift_search")
     print(f"sweeping -40 to 125 C at code {code}", flush=True)
-    spice.run(sweep_deck(corner, code), corner.workdir, "drift_sweep")
+    spice.run(decks.temperature_sweep(corner, code, "drift.dat"), corner.workdir, "drift_sweep")
     rows = spice.read_table(corner.workdir / "drift.dat", 1)
     temps = [row[0] for row in rows]
     vref = [row[1] for row in rows]

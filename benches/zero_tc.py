@@ -12,27 +12,10 @@ from rumtrim import decks, measure, spice
 from rumtrim.benchenv import Corner
 
 CODES = (0, 8, 16, 24, 31)
-TEMPERATURE_STEP = 5
 
 
 def sweep_deck(corner, code):
-    lines = decks.preamble(f"rumtrimref temperature sweep at code {code}", corner)
-    lines += [
-        f"vvdd VDD 0 {corner.vdd:g}",
-        f"vdvdd DVDD 0 {corner.dvdd:g}",
-        "vtrim_pin VTRIM 0 {vztc}",
-        *decks.static_trim_sources(code, corner.dvdd),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
-        "cload VREF 0 1p",
-        ".control",
-        "save VREF",
-        f"dc temp 125 -40 -{TEMPERATURE_STEP}",
-        f"wrdata sweep_code{code}.dat v(VREF)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return decks.temperature_sweep(corner, code, f"sweep_code{code}.dat")
 
 
 def best_setting(temps, curves):

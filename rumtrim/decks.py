@@ -93,6 +93,27 @@ SEARCH_FIGURES = ("vref_pretrim", "vref_final", "code4_level", "code3_level", "c
                   "code1_level", "code0_level", "done_level", "half_level")
 
 
+def temperature_sweep(corner, code, table, step=5):
+    """The reference at a fixed code, swept from 125 C down to -40 C into a wrdata table."""
+    lines = preamble(f"rumtrimref temperature sweep at code {code}", corner)
+    lines += [
+        f"vvdd VDD 0 {corner.vdd:g}",
+        f"vdvdd DVDD 0 {corner.dvdd:g}",
+        "vtrim_pin VTRIM 0 {vztc}",
+        *static_trim_sources(code, corner.dvdd),
+        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        "cload VREF 0 1p",
+        ".control",
+        "save VREF",
+        f"dc temp 125 -40 -{step}",
+        f"wrdata {table} v(VREF)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def static_trim_sources(code, dvdd, half=False):
     """Fuse-block levels on the trim pins, with the comparator powered down."""
     lines = ["* fuse levels on the trim pins, comparator powered down"]
