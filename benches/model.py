@@ -228,7 +228,7 @@ def reference_lines(corner, code=model.MIDSCALE):
         f"vdvdd DVDD 0 {corner.dvdd:g}",
         "vtrim_pin VTRIM 0 {vztc}",
         *decks.static_trim_sources(code, corner.dvdd),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        decks.REFERENCE,
         "cload VREF 0 1p",
     ]
 

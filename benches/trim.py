@@ -31,7 +31,7 @@ def code_sweep_deck(corner, temperature, half=False):
         f"vdvdd DVDD 0 {corner.dvdd:g}",
         "vtrim_pin VTRIM 0 {vztc}",
         *code_sources(corner.dvdd, half),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        decks.REFERENCE,
         ".control",
         "save VREF",
         "dc vcode 0 31 1",
@@ -50,7 +50,7 @@ def dvdd_absent_deck(corner):
         "vdvdd DVDD 0 0",
         "vtrim_pin VTRIM 0 0",
         *decks.static_trim_sources(0, 0.0),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        decks.REFERENCE,
         "cload VREF 0 1p",
         ".control",
         "save VREF",
@@ -74,12 +74,14 @@ def main():
     corner = Corner.from_environment()
     target = spice.target_voltage()
     curves = {}
+    monotonic = []
     for temperature in TEMPERATURES:
         print(f"sweeping codes at {temperature} C", flush=True)
         spice.run(code_sweep_deck(corner, temperature), corner.workdir, f"code_{temperature}")
         codes, vref = read_sweep(corner, f"code_{temperature}")
         curves[temperature] = vref
         steps = measure.trim_steps(codes, vref)
+        monotonic.append(steps["monotonic"])
         print(f"trim_monotonic_{temperature}c = {steps['monotonic']}")
         print(f"trim_largest_step_{temperature}c_mv = {steps['largest_step'] * 1e3:.3f}")
         print(f"trim_step_ratio_{temperature}c = {steps['step_ratio']:.3f}")
@@ -102,7 +104,7 @@ def main():
     print(f"vref_dvdd_absent_mv = {values['vref_dvdd_absent_high'] * 1e3:.3f}")
     print(f"vref_dvdd_absent_peak_mv = {values['vref_dvdd_absent_peak'] * 1e3:.3f}")
     print(f"dvdd_absent_in_range = {int(inside)}")
-    print(f"trim_monotonic = {min(measure.trim_steps(np.arange(32), curves[t])['monotonic'] for t in TEMPERATURES)}")
+    print(f"trim_monotonic = {min(monotonic)}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ PRETRIM_US = (8.0, 11.0)
 FINAL_US = (185.0, 195.0)
 STOP_US = 200.0
 
+REFERENCE = "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref"
+
 
 def preamble(title, corner, temperature=None):
     lines = [
@@ -74,7 +76,7 @@ def trim_search(corner, temperature=None):
         f".model logic_out dac_bridge out_low=0 out_high={dvdd:g} t_rise=2n t_fall=2n",
         "",
         "* reference with the 1 pF load",
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        REFERENCE,
         "cload VREF 0 1p",
         "",
         ".control",
@@ -101,7 +103,7 @@ def temperature_sweep(corner, code, table, step=5):
         f"vdvdd DVDD 0 {corner.dvdd:g}",
         "vtrim_pin VTRIM 0 {vztc}",
         *static_trim_sources(code, corner.dvdd),
-        "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref",
+        REFERENCE,
         "cload VREF 0 1p",
         ".control",
         "save VREF",
