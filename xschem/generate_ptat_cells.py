@@ -99,10 +99,6 @@ def ptat_stage(root, diode_units, output_units):
         sheet.mos("nmos", f"MO{index + 1}", -600 + 160 * index, 800, "vout", "mirror", "vss", "vss",
                   UNIT_W, UNIT_L, 1, f"output: {output_units} units, {100 * output_units} um2 for matching" if index == 0 else "")
     sheet.text(-600, 500, f"K2 = {diode_units}/{output_units}: diode units under M11, output units under M12")
-    sheet.cap("cap_cpara", "CW1", 600, 0, "tail", "vss", "model=cparasitic C=3f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW2", 600, 150, "common", "vss", "model=cparasitic C=5f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW3", 600, 300, "mirror", "vss", "model=cparasitic C=15f", "estimated wire load, spans the mirror")
-    sheet.cap("cap_cpara", "CW4", 600, 450, "vout", "vss", "model=cparasitic C=10f", "estimated wire load")
     sheet.cap("cap_cmim", "CC1", 800, 450, "vout", "vss", f"model=cap_cmim w={OUTPUT_CAP_SIDE} l={OUTPUT_CAP_SIDE} m=1",
               "2 pF MIM: makes the output pole dominant, crossover near 200 kHz")
     sheet.ports(["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb"])
@@ -146,10 +142,6 @@ def ptat_trim_stage(root, diode_fingers=7, output_fingers=2):
         sheet.mos("pmos", f"MIP{index}", x, 1200, inverted, source, "dvdd", "dvdd", "1u", "0.5u", 1,
                   "DVDD inverter" if index == 0 else "")
         sheet.mos("nmos", f"MIN{index}", x, 1320, inverted, source, "vss", "vss", "0.5u", "0.5u", 1, "")
-    sheet.cap("cap_cpara", "CW1", 600, 0, "tail", "vss", "model=cparasitic C=3f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW2", 600, 150, "common", "vss", "model=cparasitic C=5f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW3", 600, 300, "mirror", "vss", "model=cparasitic C=40f", "estimated wire load, array gate line")
-    sheet.cap("cap_cpara", "CW4", 600, 450, "vout", "vss", "model=cparasitic C=30f", "estimated wire load, array drain line")
     ports = ["vdd", "vss", "dvdd", "pbias", "pcas", "vin", "vout", "fb",
              "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
     sheet.ports(ports)

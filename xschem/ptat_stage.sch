@@ -111,25 +111,9 @@ C {lab_pin.sym} 220 770 0 1 {name=l78 lab=vout}
 C {lab_pin.sym} 220 830 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 220 800 0 1 {name=l80 lab=vss}
 T {K2 = 10/6: diode units under M11, output units under M12} -600 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l81 lab=tail}
-C {lab_pin.sym} 600 30 0 1 {name=l82 lab=vss}
-T {estimated wire load} 620 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 150 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 120 0 1 {name=l83 lab=common}
-C {lab_pin.sym} 600 180 0 1 {name=l84 lab=vss}
-T {estimated wire load} 620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=l85 lab=mirror}
-C {lab_pin.sym} 600 330 0 1 {name=l86 lab=vss}
-T {estimated wire load, spans the mirror} 620 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 420 0 1 {name=l87 lab=vout}
-C {lab_pin.sym} 600 480 0 1 {name=l88 lab=vss}
-T {estimated wire load} 620 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 450 0 0 {name=CC1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 420 0 1 {name=l89 lab=vout}
-C {lab_pin.sym} 800 480 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 800 420 0 1 {name=l81 lab=vout}
+C {lab_pin.sym} 800 480 0 1 {name=l82 lab=vss}
 T {2 pF MIM: makes the output pole dominant, crossover near 200 kHz} 820 440 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
