@@ -52,3 +52,10 @@ test: setup
 trim: setup
 	$(MAKE) all
 	signoff sim signoff/rumtrimref.toml search --corner tt --samples 0
+
+# Draw a small picture of every layout into doc/
+.PHONY: layout-png
+layout-png: layout
+	@for cell in $(basename $(notdir $(LAYOUTS))); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$cell -r scripts/layout_png.py || exit 1; \
+	done

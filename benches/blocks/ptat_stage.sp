@@ -11,17 +11,30 @@ vin vin 0 0.3
 xstage vdd 0 pbias pbias vin vout vout ptat_stage
 xload vdd 0 pbias pbias vout vout2 vout2 ptat_stage
 
+* Copy the bias of M11, M12, MD1 and MT2 onto replica devices
+* Extraction renumbers the stage's devices, so the margins are read from these copies.
+* They sit at the same terminal voltages and draw no current from the stage.
+bm11_drain m11_drain 0 v=v(xstage.mirror)
+bm11_source m11_source 0 v=v(xstage.common)
+bm12_drain m12_drain 0 v=v(vout)
+bdiode diode 0 v=v(xstage.mirror)
+bmt2_drain mt2_drain 0 v=v(xstage.common)
+bmt2_source mt2_source 0 v=v(xstage.tail)
+xm11_copy m11_drain vin m11_source m11_source sg13_hv_pmos w=30u l=13u ng=2
+xm12_copy m12_drain m12_drain m11_source m11_source sg13_hv_pmos w=30u l=13u ng=2
+xmd1_copy diode diode 0 0 sg13_hv_nmos w=4u l=25u ng=1
+xmt2_copy mt2_drain pbias mt2_source vdd sg13_hv_pmos w=12u l=2u ng=6
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
-let margin_m11 = 1000 * (abs(@n.xstage.xm11.nsg13_hv_pmos[vds]) - @n.xstage.xm11.nsg13_hv_pmos[vdss])
-let margin_m12 = 1000 * (abs(@n.xstage.xm12.nsg13_hv_pmos[vds]) - @n.xstage.xm12.nsg13_hv_pmos[vdss])
-let margin_diode = 1000 * (@n.xstage.xmd1.nsg13_hv_nmos[vds] - @n.xstage.xmd1.nsg13_hv_nmos[vdss])
-let m11_source_area = 1e12 * @n.xstage.xm11.nsg13_hv_pmos[as]
-let margin_tail = 1000 * (abs(@n.xstage.xmt2.nsg13_hv_pmos[vds]) - @n.xstage.xmt2.nsg13_hv_pmos[vdss])
-let tail = 1e6 * @n.xstage.xmt2.nsg13_hv_pmos[ids]
-let m12_current = 1e9 * @n.xstage.xm12.nsg13_hv_pmos[ids]
+let margin_m11 = 1000 * (abs(@n.xm11_copy.nsg13_hv_pmos[vds]) - @n.xm11_copy.nsg13_hv_pmos[vdss])
+let margin_m12 = 1000 * (abs(@n.xm12_copy.nsg13_hv_pmos[vds]) - @n.xm12_copy.nsg13_hv_pmos[vdss])
+let margin_diode = 1000 * (@n.xmd1_copy.nsg13_hv_nmos[vds] - @n.xmd1_copy.nsg13_hv_nmos[vdss])
+let margin_tail = 1000 * (abs(@n.xmt2_copy.nsg13_hv_pmos[vds]) - @n.xmt2_copy.nsg13_hv_pmos[vdss])
+let tail = 1e6 * @n.xmt2_copy.nsg13_hv_pmos[ids]
+let m12_current = 1e9 * @n.xm12_copy.nsg13_hv_pmos[ids]
 let corner_dv = 1000 * (v(vout) - v(vin))
 echo "margin_m11_mv = $&margin_m11"
 echo "margin_m12_mv = $&margin_m12"
@@ -30,12 +43,11 @@ echo "margin_tail_mv = $&margin_tail"
 echo "tail_ua = $&tail"
 echo "m12_current_na = $&m12_current"
 echo "corner_dv_mv = $&corner_dv"
-echo "m11_source_area_um2 = $&m11_source_area"
 
 * Repeat the operating point with stage 1 input at its low end
 alter vin dc=0.2
 op
-let margin_m11_low = 1000 * (abs(@n.xstage.xm11.nsg13_hv_pmos[vds]) - @n.xstage.xm11.nsg13_hv_pmos[vdss])
+let margin_m11_low = 1000 * (abs(@n.xm11_copy.nsg13_hv_pmos[vds]) - @n.xm11_copy.nsg13_hv_pmos[vdss])
 echo "margin_m11_vin200_mv = $&margin_m11_low"
 alter vin dc=0.3
 
