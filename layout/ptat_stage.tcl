@@ -17,19 +17,24 @@ set mim_side 36.5
 # Mirror rows, bottom up, D for a diode unit under M11 and O for an output unit under M12
 set mirror_rows {{D O D D} {O D D O} {O D D O} {D D O D}}
 
-# Placement
+# Placement, which follows the sizes
 set unit_pitch [expr {$unit_l + 1.18}]
-set row_pitch 12
+set row_pitch [expr {$unit_w + 8}]
 set row_base 6
-set pair_x 37.38
-set pair_y 58
-set tail_y 85
+set row_right [expr {5 * $unit_pitch + $unit_l + 0.68}]
+set block_top [expr {$row_base + 3 * $row_pitch + $unit_w + 5.3}]
+set pair_width [expr {$pair_nf * ($pair_l + 0.38) + 1.54}]
+set pair_x [expr {($row_right - $pair_width) / 2.0}]
+set pair_y [expr {$block_top + 6.7}]
+set pair_top [expr {$pair_y + $pair_w + 1.24}]
+set tail_y [expr {$pair_top + 10.76}]
 set cascode_x [expr {$tail_nf * ($tail_l + 0.38) + 4.54}]
-set mim_x 166
 set mirror_spine -3
 set vss_spine -5.5
-set vout_spine 160.1
-set common_spine 121.4
+set vout_spine [expr {$row_right + 3.52}]
+set common_spine [expr {$pair_x + $pair_width + 2.2}]
+set mim_x [expr {$vout_spine + 5.9}]
+set mim_centre [expr {($mim_side + 1.2) / 2.0}]
 
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
@@ -70,20 +75,22 @@ file mkdir build/layout
 cellname rename (UNNAMED) ptat_stage_draw
 
 # NMOS mirror rows with a dummy at each end
-set row_right [expr {5 * $unit_pitch + $unit_l + 0.68}]
+puts "ptat_stage: mirror rows"
 for {set row -1} {$row < 4} {incr row} {
     set y [expr {$row_base + $row * $row_pitch}]
-    tap ptap 0 [expr {$y + 5.3}] $row_right [expr {$y + 6.3}]
-    rect metal1 $vss_spine [expr {$y + 5.3}] 0 [expr {$y + 6.3}]
-    rect metal3 [expr {$mirror_spine - 0.5}] [expr {$y + 8.6}] [expr {$row_right - 1}] [expr {$y + 9.3}]
-    via3 $mirror_spine [expr {$y + 8.95}]
+    set top [expr {$y + $unit_w}]
+    tap ptap 0 [expr {$top + 1.3}] $row_right [expr {$top + 2.3}]
+    rect metal1 $vss_spine [expr {$top + 1.3}] 0 [expr {$top + 2.3}]
+    rect metal3 [expr {$mirror_spine - 0.5}] [expr {$top + 4.6}] [expr {$row_right - 1}] [expr {$top + 5.3}]
+    via3 $mirror_spine [expr {$top + 4.95}]
     if {$row >= 0} {
-        rect metal3 0 [expr {$y + 7.0}] [expr {$vout_spine + 0.5}] [expr {$y + 7.7}]
-        via3 $vout_spine [expr {$y + 7.35}]
+        rect metal3 0 [expr {$top + 3.0}] [expr {$vout_spine + 0.5}] [expr {$top + 3.7}]
+        via3 $vout_spine [expr {$top + 3.35}]
     }
 }
 for {set row 0} {$row < 4} {incr row} {
     set y [expr {$row_base + $row * $row_pitch}]
+    set top [expr {$y + $unit_w}]
     set kinds [concat X [lindex $mirror_rows $row] X]
     for {set slot 0} {$slot < 6} {incr slot} {
         set x [expr {$slot * $unit_pitch}]
@@ -93,51 +100,51 @@ for {set row 0} {$row < 4} {incr row} {
         set source_x [expr {$x + $unit_l + 0.53}]
 
         # tie sources to the tap strip above
-        rect metal1 [expr {$source_x - 0.15}] [expr {$y + 4.2}] [expr {$source_x + 0.15}] [expr {$y + 5.5}]
+        rect metal1 [expr {$source_x - 0.15}] [expr {$top + 0.2}] [expr {$source_x + 0.15}] [expr {$top + 1.5}]
         if {$kind eq "X"} {
-            rect metal1 [expr {$drain_x - 0.15}] [expr {$y + 4.2}] [expr {$drain_x + 0.15}] [expr {$y + 5.5}]
+            rect metal1 [expr {$drain_x - 0.15}] [expr {$top + 0.2}] [expr {$drain_x + 0.15}] [expr {$top + 1.5}]
             rect metal1 $x [expr {$y + 0.045}] [expr {$x + 0.6}] [expr {$y + 0.6}]
             continue
         }
 
         # take each drain up to its own track
-        set track [expr {$kind eq "D" ? $y + 8.95 : $y + 7.35}]
-        rect metal2 [expr {$drain_x - 0.1}] [expr {$y + 4.2}] [expr {$drain_x + 0.1}] $track
+        set track [expr {$kind eq "D" ? $top + 4.95 : $top + 3.35}]
+        rect metal2 [expr {$drain_x - 0.1}] [expr {$top + 0.2}] [expr {$drain_x + 0.1}] $track
         via2 $drain_x $track
     }
 
     # join the gates and drop them to the mirror track below
     rect metal2 [expr {$unit_pitch + 0.45}] [expr {$y - 0.6}] [expr {4 * $unit_pitch + $unit_l + 0.23}] [expr {$y + 0.1}]
-    set drop_x [expr {$unit_pitch + 12.84}]
-    rect metal2 [expr {$drop_x - 0.35}] [expr {$y - 3.4}] [expr {$drop_x + 0.35}] [expr {$y + 0.1}]
-    via2 $drop_x [expr {$y - 3.05}]
+    set drop_x [expr {$unit_pitch + $unit_l / 2.0 + 0.34}]
+    set drop_y [expr {$top - $row_pitch + 4.95}]
+    rect metal2 [expr {$drop_x - 0.35}] [expr {$drop_y - 0.35}] [expr {$drop_x + 0.35}] [expr {$y + 0.1}]
+    via2 $drop_x $drop_y
 }
-set block_top [expr {$row_base + 3 * $row_pitch + 9.3}]
-rect metal1 [expr {$vss_spine - 0.5}] -3 [expr {$vss_spine + 0.5}] [expr {$row_base + 3 * $row_pitch + 6.3}]
-rect metal4 [expr {$mirror_spine - 0.5}] [expr {$row_base - $row_pitch + 8.6}] [expr {$mirror_spine + 0.5}] [expr {$pair_y + 3.3}]
-rect metal4 [expr {$vout_spine - 0.5}] [expr {$row_base + 7.0}] [expr {$vout_spine + 0.5}] [expr {$pair_y + 8.3}]
 
 # Input pair, dummy, A, B, B, A, dummy, in a well of its own on common
+puts "ptat_stage: input pair"
 place sg13_hv_pmos xpair $pair_x $pair_y w $pair_w l $pair_l nf $pair_nf guard 0
-set pair_top [expr {$pair_y + $pair_w + 1.24}]
-rect nwell [expr {$pair_x - 3.5}] [expr {$pair_y - 3.0}] [expr {$pair_x + $pair_nf * ($pair_l + 0.38) + 5.04}] [expr {$pair_top + 2.96}]
-tap ntap [expr {$pair_x - 2.5}] [expr {$pair_y - 2.3}] [expr {$pair_x + $pair_nf * ($pair_l + 0.38) + 1.54}] [expr {$pair_y - 1.3}]
-tap ntap [expr {$pair_x - 2.5}] [expr {$pair_top + 1.26}] [expr {$pair_x + $pair_nf * ($pair_l + 0.38) + 1.54}] [expr {$pair_top + 2.26}]
+set pair_right [expr {$pair_x + $pair_width}]
+rect nwell [expr {$pair_x - 3.5}] [expr {$pair_y - 3.0}] [expr {$pair_right + 3.5}] [expr {$pair_top + 2.96}]
+tap ntap [expr {$pair_x - 2.5}] [expr {$pair_y - 2.3}] $pair_right [expr {$pair_y - 1.3}]
+tap ntap [expr {$pair_x - 2.5}] [expr {$pair_top + 1.26}] $pair_right [expr {$pair_top + 2.26}]
 set columns {}
 for {set index 0} {$index <= $pair_nf} {incr index} {
     lappend columns [column $pair_x $pair_l $index]
 }
-set mirror_y [expr {$pair_y + 2.95}]
-set vout_y [expr {$pair_y + 7.95}]
-set common_y [expr {$pair_y + 12.95}]
+set mirror_y [expr {$pair_y + 0.62 + $pair_w / 6.0}]
+set vout_y [expr {$pair_y + 0.62 + $pair_w / 2.0}]
+set common_y [expr {$pair_y + 0.62 + $pair_w * 5.0 / 6.0}]
 rect metal3 [expr {$mirror_spine - 0.5}] [expr {$mirror_y - 0.35}] [expr {[lindex $columns end] + 0.35}] [expr {$mirror_y + 0.35}]
 via3 $mirror_spine $mirror_y
+rect metal4 [expr {$mirror_spine - 0.5}] [expr {$row_base - $row_pitch + $unit_w + 4.6}] [expr {$mirror_spine + 0.5}] [expr {$mirror_y + 0.35}]
 foreach index {0 1 5 6} {
     via2 [lindex $columns $index] $mirror_y
 }
 rect metal3 [expr {[lindex $columns 3] - 0.35}] [expr {$vout_y - 0.35}] [expr {$vout_spine + 0.5}] [expr {$vout_y + 0.35}]
 via2 [lindex $columns 3] $vout_y
 via3 $vout_spine $vout_y
+rect metal4 [expr {$vout_spine - 0.5}] [expr {$row_base + $unit_w + 3.0}] [expr {$vout_spine + 0.5}] [expr {$vout_y + 0.35}]
 rect metal3 [expr {$pair_x - 2.8}] [expr {$common_y - 0.35}] [expr {$common_spine + 0.5}] [expr {$common_y + 0.35}]
 foreach index {2 4} {
     via2 [lindex $columns $index] $common_y
@@ -158,13 +165,13 @@ foreach index {1 4} {
     rect metal2 [expr {$x - 0.3}] [expr {$pair_top - 0.5}] [expr {$x + 0.3}] [expr {$vin_y + 0.35}]
     via2 $x $vin_y
 }
-rect metal3 [expr {$pair_x - 1}] [expr {$vin_y - 0.35}] [expr {$pair_x + $pair_nf * ($pair_l + 0.38) + 2}] [expr {$vin_y + 0.35}]
+rect metal3 [expr {$pair_x - 1}] [expr {$vin_y - 0.35}] [expr {$pair_right + 0.5}] [expr {$vin_y + 0.35}]
 foreach index {2 3} {
     set x [expr {([lindex $columns $index] + [lindex $columns [expr {$index + 1}]]) / 2.0}]
     rect metal2 [expr {$x - 0.3}] [expr {$fb_y - 0.35}] [expr {$x + 0.3}] [expr {$pair_y + 0.5}]
     via2 $x $fb_y
 }
-rect metal3 [expr {$pair_x - 1}] [expr {$fb_y - 0.35}] [expr {$pair_x + $pair_nf * ($pair_l + 0.38) + 2}] [expr {$fb_y + 0.35}]
+rect metal3 [expr {$pair_x - 1}] [expr {$fb_y - 0.35}] [expr {$pair_right + 0.5}] [expr {$fb_y + 0.35}]
 
 # short the dummy gates to their outer columns
 set first [lindex $columns 0]
@@ -173,6 +180,7 @@ rect metal2 [expr {$first - 0.1}] [expr {$pair_y + 0.255}] [expr {$first + 0.8}]
 rect metal2 [expr {$last - 0.8}] [expr {$pair_y + 0.255}] [expr {$last + 0.1}] [expr {$pair_y + 0.9}]
 
 # Tail MT1 and cascode MT2 in the vdd well
+puts "ptat_stage: tail and cascode"
 place sg13_hv_pmos xtail 0 $tail_y w $tail_w l $tail_l nf $tail_nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0
 place sg13_hv_pmos xcascode $cascode_x $tail_y w $cascode_w l $cascode_l nf $cascode_nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0
 set cascode_right [expr {$cascode_x + $cascode_nf * ($cascode_l + 0.38) + 1.54}]
@@ -206,14 +214,15 @@ via3 $common_spine $common_track
 via3 $common_spine $common_y
 
 # Output capacitor, top plate on vout, bottom plate on vss
+puts "ptat_stage: output capacitor"
 place cap_cmim xcap $mim_x 0 w $mim_side l $mim_side wmax 40 lmax 40
-set mim_outer [expr {$mim_side + 1.2}]
-rect metal6 [expr {$vout_spine - 1.5}] [expr {$mim_side / 2.0 - 1.0}] [expr {$mim_x + 2.0}] [expr {$mim_side / 2.0 + 1.0}]
-rect metal5 [expr {$vout_spine - 1.5}] [expr {$mim_side / 2.0 - 1.5}] [expr {$vout_spine + 2.0}] [expr {$mim_side / 2.0 + 1.5}]
-via via5 metal5 metal6 [expr {$vout_spine + 1.2}] [expr {$mim_side / 2.0}] 1.0 0.5
-via via4 metal4 metal5 $vout_spine [expr {$mim_side / 2.0}] 0.4 0.1
+rect metal6 [expr {$vout_spine - 1.5}] [expr {$mim_centre - 1.0}] [expr {$mim_x + 2.0}] [expr {$mim_centre + 1.0}]
+rect metal5 [expr {$vout_spine - 1.5}] [expr {$mim_centre - 1.5}] [expr {$vout_spine + 2.0}] [expr {$mim_centre + 1.5}]
+via via5 metal5 metal6 [expr {$vout_spine + 1.2}] $mim_centre 1.0 0.5
+via via4 metal4 metal5 $vout_spine $mim_centre 0.4 0.1
 rect metal5 [expr {$mim_x + 2}] -3 [expr {$mim_x + 6}] 0.6
 rect metal4 [expr {$vss_spine - 0.5}] -3 [expr {$mim_x + 6}] -2
+rect metal1 [expr {$vss_spine - 0.5}] -3 [expr {$vss_spine + 0.5}] [expr {$block_top - 3.0}]
 via via4 metal4 metal5 [expr {$mim_x + 4}] -2.5 0.4 0.05
 
 # step the vss spine up from metal4 to metal1
@@ -239,4 +248,5 @@ port_label vin metal3 [expr {$pair_x + 2}] $vin_y
 port_label fb metal3 [expr {$pair_x + 2}] $fb_y
 port_label vout metal4 $vout_spine 50
 gds write build/layout/ptat_stage.gds
+puts "ptat_stage: wrote build/layout/ptat_stage.gds"
 quit -noprompt

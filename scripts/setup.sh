@@ -14,6 +14,8 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 command -v signoff >/dev/null || { echo "signoff is not installed; the project needs it"; exit 1; }
 command -v openroad >/dev/null || { echo "openroad is not installed; the logic flow needs it"; exit 1; }
+command -v magic >/dev/null || { echo "magic is not installed; the layouts need it"; exit 1; }
+command -v klayout >/dev/null || { echo "klayout is not installed; DRC and the layout pictures need it"; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "the IHP SG13G2 kit is not under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
 
 # Install the Python packages that the benches and the model import
