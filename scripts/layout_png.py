@@ -7,16 +7,24 @@ import pya
 WIDTH = 1200
 HEIGHT = 700
 
-# Hide fill, text and marker layers, which only clutter a small picture
+# Hide the well, implant and label layers, which only clutter a small picture
 HIDDEN = {(31, 0), (44, 0), (14, 0), (8, 25), (10, 25), (126, 25), (67, 25)}
+
+
+# Stop with an error status
+# KLayout's -zz mode returns 0 after sys.exit, so the process is ended directly.
+def fail(message):
+    print(message, file=sys.stderr, flush=True)
+    os._exit(1)
+
 
 name = globals().get("cell")
 if not name:
-    sys.exit("give the cell with -rd cell=NAME")
+    fail("give the cell with -rd cell=NAME")
 source = f"build/layout/{name}.gds"
 target = f"doc/{name}_layout.png"
 if not os.path.isfile(source):
-    sys.exit(f"no layout at {source}: run make layout first")
+    fail(f"no layout at {source}: run make layout first")
 
 # Load the GDS with the kit's layer colours
 print(f"reading {source}", flush=True)
@@ -38,10 +46,10 @@ while not layers.at_end():
         view.set_layer_properties(layers, node)
     layers.next()
 
-# Fit the cell and write a small palette image
+# Fit the cell and write the image
 view.zoom_fit()
 view.save_image_with_options(target, WIDTH, HEIGHT, 0, 1, 0, pya.DBox(), False)
 size = os.path.getsize(target)
 print(f"wrote {target} ({size // 1024} kB)", flush=True)
 if size > 300 * 1024:
-    sys.exit(f"{target} is over 300 kB")
+    fail(f"{target} is over 300 kB")
