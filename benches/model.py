@@ -146,7 +146,7 @@ def bias_lines(corner):
     return [
         f"vvdd VDD 0 {corner.vdd:g}",
         f"vdvdd DVDD 0 {corner.dvdd:g}",
-        "xbias VDD 0 pbias pcas isq_bias",
+        "xbias VDD 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias",
     ]
 
 
@@ -160,8 +160,8 @@ def junction_lines(corner):
 def stage_lines(corner, input_expression):
     return bias_lines(corner) + [
         f"bvin vin 0 v = {input_expression}",
-        "xstage VDD 0 pbias pcas vin vout vout ptat_stage",
-        "xload VDD 0 pbias pcas vout vload vload ptat_stage",
+        "xstage VDD 0 pbias pcas vin vout vout kick ptat_stage",
+        "xload VDD 0 pbias pcas vout vload vload kick ptat_stage",
     ]
 
 
@@ -170,8 +170,8 @@ def trim_lines(corner, input_expression, trim_sources):
         f"bvin vin 0 v = {input_expression}",
         "vtrim_pin VTRIM 0 {vztc}",
         *trim_sources,
-        "xtrim VDD 0 DVDD pbias pcas vin VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF ptat_trim_stage",
-        "xcomparator VDD 0 DVDD pbias pcas VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator",
+        "xtrim VDD 0 DVDD pbias pcas vin VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF kick ptat_trim_stage",
+        "xcomparator VDD 0 DVDD pbias_cmp pcas_cmp VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator",
         "cload VREF 0 1p",
     ]
 

@@ -18,20 +18,20 @@ MARGIN_LINE = re.compile(r"^pm_stage(\d)_deg = ([-+0-9.eE]+)$", re.MULTILINE)
 def reference_copy(code, dvdd):
     """The reference built from its cells, with a zero probe between vout and fb of every stage."""
     lines = [
-        "xbias VDD 0 pbias pcas isq_bias",
+        "xbias VDD 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias",
         "xjunction VDD 0 pbias pcas vbe ctat_junction",
         "xdivider vbe o0 0 vdiv",
     ]
     for stage in STAGES:
         if stage < 4:
-            lines.append(f"xstage{stage} VDD 0 pbias pcas o{stage - 1} o{stage} f{stage} ptat_stage")
+            lines.append(f"xstage{stage} VDD 0 pbias pcas o{stage - 1} o{stage} f{stage} kick ptat_stage")
         else:
             bits = " ".join("high" if (code >> bit) & 1 else "low" for bit in range(4, -1, -1))
-            lines.append(f"xstage4 VDD 0 DVDD pbias pcas o3 o4 f4 {bits} low ptat_trim_stage")
+            lines.append(f"xstage4 VDD 0 DVDD pbias pcas o3 o4 f4 {bits} low kick ptat_trim_stage")
         lines.append(f"vprobe{stage} o{stage} f{stage} dc 0 ac 0")
         lines.append(f"iprobe{stage} 0 o{stage} dc 0 ac 0")
     lines += [
-        "xcomparator VDD 0 DVDD pbias pcas o4 VTRIM low low comparator_out trim_comparator",
+        "xcomparator VDD 0 DVDD pbias_cmp pcas_cmp o4 VTRIM low low comparator_out trim_comparator",
         "cload o4 0 1p",
         f"vhigh high_drive 0 {dvdd:g}",
         "rhigh high_drive high 1k",

@@ -3,17 +3,17 @@
 .subckt rumtrimref VDD DVDD VSS VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF
 
 * bias and junction
-xbias VDD VSS pbias pcas isq_bias
+xbias VDD VSS pbias pcas kick pbias_cmp pcas_cmp isq_bias
 xjunction VDD VSS pbias pcas vbe ctat_junction
 xdivider vbe vdiv VSS vdiv
 
 * PTAT chain, each loop closed at the top
-xstage1 VDD VSS pbias pcas vdiv v1 v1 ptat_stage
-xstage2 VDD VSS pbias pcas v1 v2 v2 ptat_stage
-xstage3 VDD VSS pbias pcas v2 v3 v3 ptat_stage
-xstage4 VDD VSS DVDD pbias pcas v3 VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF ptat_trim_stage
+xstage1 VDD VSS pbias pcas vdiv v1 v1 kick ptat_stage
+xstage2 VDD VSS pbias pcas v1 v2 v2 kick ptat_stage
+xstage3 VDD VSS pbias pcas v2 v3 v3 kick ptat_stage
+xstage4 VDD VSS DVDD pbias pcas v3 VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF kick ptat_trim_stage
 
 * trim comparator
-xcomparator VDD VSS DVDD pbias pcas VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator
+xcomparator VDD VSS DVDD pbias_cmp pcas_cmp VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator
 
 .ends

@@ -29,6 +29,7 @@ PULLUP_L = "200u"
 JUNCTION_UNITS = 10
 DIVIDER_W = "9u"
 DIVIDER_L = "17u"
+KICK_CAP_SIDE = "36u"
 
 # Unit leg of the bias convention
 UNIT_W = 2
@@ -131,7 +132,7 @@ def leg(sheet, x, y, tag, gate, drain, source, cascode, notes=("", "")):
 
 def isq_bias():
     sheet = Sheet()
-    sheet.ports(["vdd", "vss", "pbias", "pcas"])
+    sheet.ports(["vdd", "vss", "pbias", "pcas", "kick", "pbias_cmp", "pcas_cmp"])
 
     # Core loop legs on pcore
     core = ("2.4u", "24u")
@@ -201,16 +202,41 @@ def isq_bias():
     sheet.mos("sg13_hv_nmos", 3000, -200, "MNS3", "0.5u", "2u", {"d": "pbias", "g": "st", "s": "vss", "b": "vss"},
               "start-up: pulls pbias low, MNO alone slews it for 20 us at slow_cold")
 
+    # Mirror precharge, held while the loop starts and after each supply step
+    sheet.mos("sg13_hv_nmos", 3000, 0, "MNKR", "2u", "1u", {"d": "kick", "g": "st", "s": "vss", "b": "vss"},
+              "resets kick while the start-up branch is active")
+    unit_leg(sheet, 4000, -600, "K", "pbias", "kick",
+             notes=("one unit leg charges kick: about 25 us from 0 to 3.3 V", "unit leg cascode"))
+    sheet.cmim(4000, 0, "CKICK", KICK_CAP_SIDE, KICK_CAP_SIDE, "kick", "vss",
+               "about 2 pF on vss: kick lags a fast supply step, so the stage mirrors are precharged again")
+
+    # Comparator bias, a line pair of its own
+    unit_leg(sheet, 4500, -600, "Q", "pbias_cmp", "pbias_cmp", units=2,
+             notes=("2 unit legs: the comparator's own pbias diode, so its power-down switches load only this line",
+                    "unit leg cascode"))
+    sheet.mos("sg13_hv_nmos", 4500, -200, "MNQ", "80u", "4u", {"d": "dnq", "g": "vn", "s": "vss", "b": "vss"},
+              "half of MN4: sinks 2 units from the comparator diode", ng=4)
+    sheet.mos("sg13_hv_nmos", 4500, -360, "MNQC", "8u", "2u", {"d": "pbias_cmp", "g": "vcb", "s": "dnq", "b": "vss"},
+              "cascode at the density of MNOC")
+    sheet.mos("sg13_hv_pmos", 5000, -600, "MPR", "1u", "40u", {"d": "pcas_cmp", "g": "pcas_cmp", "s": "vdd", "b": "vdd"},
+              "same as MPP: the comparator's own cascode bias")
+    sheet.mos("sg13_hv_nmos", 5000, -200, "MNR", "40u", "4u", {"d": "dnr", "g": "vn", "s": "vss", "b": "vss"},
+              "same as MNC")
+    sheet.mos("sg13_hv_nmos", 5000, -360, "MNRC", "4u", "2u", {"d": "pcas_cmp", "g": "vcb", "s": "dnr", "b": "vss"},
+              "same as MNCC")
+
     # Wire loads
     nets = [("pbias", "50f"), ("pcas", "50f"), ("pcore", "10f"), ("vg", "5f"), ("vx", "5f"), ("vn", "10f"),
             ("st", "5f"), ("md", "10f"), ("ma", "2f"), ("mb", "2f"), ("mo", "2f"), ("vcb", "10f"), ("vc1", "2f"),
-            ("me", "2f"), ("dn5", "2f"), ("dno", "2f"), ("dnc", "2f")]
+            ("me", "2f"), ("dn5", "2f"), ("dno", "2f"), ("dnc", "2f"), ("kick", "10f"), ("mk", "2f"),
+            ("pbias_cmp", "20f"), ("pcas_cmp", "20f"), ("mq", "2f"), ("dnq", "2f"), ("dnr", "2f")]
     for i, (net, value) in enumerate(nets):
         sheet.wire_load(150 * i, 400, "CW%d" % (i + 1), net, value)
     sheet.text(0, 520, "CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with "
                "timestep too small on md during the 1 ms ramp at slow_cold")
     sheet.write("isq_bias")
-    symbol("isq_bias", ["vdd", "vss", "pbias", "pcas"], ["pbias", "pcas"])
+    symbol("isq_bias", ["vdd", "vss", "pbias", "pcas", "kick", "pbias_cmp", "pcas_cmp"],
+           ["pbias", "pcas", "kick", "pbias_cmp", "pcas_cmp"])
 
 
 def ctat_junction():

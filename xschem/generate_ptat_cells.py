@@ -76,6 +76,7 @@ TRIM_FINGERS = (9, 5)
 TAIL_LEGS = 6
 UNIT_W, UNIT_L = "4u", "25u"
 OUTPUT_CAP_SIDE = "36.5u"
+KICK_W, KICK_L = "1u", "4u"
 
 
 def stage_core(sheet):
@@ -87,6 +88,8 @@ def stage_core(sheet):
               "K1 = 1, 390 um2 for offset")
     sheet.mos("pmos", "M12", 200, 300, "vout", "fb", "common", "common", PAIR_W, PAIR_L, 2,
               "W/L 2.3: inversion level about 2 at 133 nA, so VSD = VSG keeps headroom")
+    sheet.mos("pmos", "MK", 400, 300, "mirror", "kick", "vdd", "vdd", KICK_W, KICK_L, 1,
+              "precharges the mirror while kick is low at power-up; the mirror gates lag the output otherwise")
 
 
 def ptat_stage(root, diode_units, output_units):
@@ -101,9 +104,9 @@ def ptat_stage(root, diode_units, output_units):
     sheet.text(-600, 500, f"K2 = {diode_units}/{output_units}: diode units under M11, output units under M12")
     sheet.cap("cap_cmim", "CC1", 800, 450, "vout", "vss", f"model=cap_cmim w={OUTPUT_CAP_SIDE} l={OUTPUT_CAP_SIDE} m=1",
               "2 pF MIM: makes the output pole dominant, crossover near 200 kHz")
-    sheet.ports(["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb"])
+    sheet.ports(["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb", "kick"])
     sheet.write(f"{root}/xschem/ptat_stage.sch")
-    symbol(f"{root}/xschem/ptat_stage.sym", ["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb"], ["vout"])
+    symbol(f"{root}/xschem/ptat_stage.sym", ["vdd", "vss", "pbias", "pcas", "vin", "vout", "fb", "kick"], ["vout"])
 
 
 FIXED_UNITS = 78
@@ -143,7 +146,7 @@ def ptat_trim_stage(root, diode_fingers=7, output_fingers=2):
                   "DVDD inverter" if index == 0 else "")
         sheet.mos("nmos", f"MIN{index}", x, 1320, inverted, source, "vss", "vss", "0.5u", "0.5u", 1, "")
     ports = ["vdd", "vss", "dvdd", "pbias", "pcas", "vin", "vout", "fb",
-             "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
+             "trim4", "trim3", "trim2", "trim1", "trim0", "half", "kick"]
     sheet.ports(ports)
     sheet.write(f"{root}/xschem/ptat_trim_stage.sch")
     symbol(f"{root}/xschem/ptat_trim_stage.sym", ports, ["vout"])

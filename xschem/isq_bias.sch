@@ -8,6 +8,9 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=pcas}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=kick}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=pbias_cmp}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=pcas_cmp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPDS l=24u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=md}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pcore}
@@ -185,73 +188,165 @@ C {lab_pin.sym} 2980 -200 0 0 {name=l116 lab=st}
 C {lab_pin.sym} 3020 -170 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 3020 -200 0 1 {name=l118 lab=vss}
 T {start-up: pulls pbias low, MNO alone slews it for 20 us at slow_cold} 3060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MNKR l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l119 lab=kick}
+C {lab_pin.sym} 2980 0 0 0 {name=l120 lab=st}
+C {lab_pin.sym} 3020 30 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l122 lab=vss}
+T {resets kick while the start-up branch is active} 3060 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -600 0 0 {name=MPKS l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -570 0 1 {name=l123 lab=mk}
+C {lab_pin.sym} 3980 -600 0 0 {name=l124 lab=pbias}
+C {lab_pin.sym} 4020 -630 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 4020 -600 0 1 {name=l126 lab=vdd}
+T {one unit leg charges kick: about 25 us from 0 to 3.3 V} 4060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -480 0 0 {name=MPKC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -450 0 1 {name=l127 lab=kick}
+C {lab_pin.sym} 3980 -480 0 0 {name=l128 lab=pcas}
+C {lab_pin.sym} 4020 -510 0 1 {name=l129 lab=mk}
+C {lab_pin.sym} 4020 -480 0 1 {name=l130 lab=vdd}
+T {unit leg cascode} 4060 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CKICK model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=l131 lab=kick}
+C {lab_pin.sym} 4000 30 0 0 {name=l132 lab=vss}
+T {about 2 pF on vss: kick lags a fast supply step, so the stage mirrors are precharged again} 4030 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -600 0 0 {name=MPQS l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -570 0 1 {name=l133 lab=mq}
+C {lab_pin.sym} 4480 -600 0 0 {name=l134 lab=pbias_cmp}
+C {lab_pin.sym} 4520 -630 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 4520 -600 0 1 {name=l136 lab=vdd}
+T {2 unit legs: the comparator's own pbias diode, so its power-down switches load only this line} 4560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -480 0 0 {name=MPQC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -450 0 1 {name=l137 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -480 0 0 {name=l138 lab=pcas}
+C {lab_pin.sym} 4520 -510 0 1 {name=l139 lab=mq}
+C {lab_pin.sym} 4520 -480 0 1 {name=l140 lab=vdd}
+T {unit leg cascode} 4560 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -200 0 0 {name=MNQ l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -230 0 1 {name=l141 lab=dnq}
+C {lab_pin.sym} 4480 -200 0 0 {name=l142 lab=vn}
+C {lab_pin.sym} 4520 -170 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 4520 -200 0 1 {name=l144 lab=vss}
+T {half of MN4: sinks 2 units from the comparator diode} 4560 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -360 0 0 {name=MNQC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -390 0 1 {name=l145 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -360 0 0 {name=l146 lab=vcb}
+C {lab_pin.sym} 4520 -330 0 1 {name=l147 lab=dnq}
+C {lab_pin.sym} 4520 -360 0 1 {name=l148 lab=vss}
+T {cascode at the density of MNOC} 4560 -380 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -600 0 0 {name=MPR l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 -570 0 1 {name=l149 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -600 0 0 {name=l150 lab=pcas_cmp}
+C {lab_pin.sym} 5020 -630 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 5020 -600 0 1 {name=l152 lab=vdd}
+T {same as MPP: the comparator's own cascode bias} 5060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MNR l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -230 0 1 {name=l153 lab=dnr}
+C {lab_pin.sym} 4980 -200 0 0 {name=l154 lab=vn}
+C {lab_pin.sym} 5020 -170 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 5020 -200 0 1 {name=l156 lab=vss}
+T {same as MNC} 5060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -360 0 0 {name=MNRC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 -390 0 1 {name=l157 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -360 0 0 {name=l158 lab=vcb}
+C {lab_pin.sym} 5020 -330 0 1 {name=l159 lab=dnr}
+C {lab_pin.sym} 5020 -360 0 1 {name=l160 lab=vss}
+T {same as MNCC} 5060 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l119 lab=pbias}
-C {lab_pin.sym} 0 430 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 0 370 0 0 {name=l161 lab=pbias}
+C {lab_pin.sym} 0 430 0 0 {name=l162 lab=vss}
 T {estimated wire load} 30 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 150 370 0 0 {name=l121 lab=pcas}
-C {lab_pin.sym} 150 430 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 150 370 0 0 {name=l163 lab=pcas}
+C {lab_pin.sym} 150 430 0 0 {name=l164 lab=vss}
 T {estimated wire load} 180 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l123 lab=pcore}
-C {lab_pin.sym} 300 430 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 300 370 0 0 {name=l165 lab=pcore}
+C {lab_pin.sym} 300 430 0 0 {name=l166 lab=vss}
 T {estimated wire load} 330 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 370 0 0 {name=l125 lab=vg}
-C {lab_pin.sym} 450 430 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 450 370 0 0 {name=l167 lab=vg}
+C {lab_pin.sym} 450 430 0 0 {name=l168 lab=vss}
 T {estimated wire load} 480 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l127 lab=vx}
-C {lab_pin.sym} 600 430 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 600 370 0 0 {name=l169 lab=vx}
+C {lab_pin.sym} 600 430 0 0 {name=l170 lab=vss}
 T {estimated wire load} 630 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 370 0 0 {name=l129 lab=vn}
-C {lab_pin.sym} 750 430 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 750 370 0 0 {name=l171 lab=vn}
+C {lab_pin.sym} 750 430 0 0 {name=l172 lab=vss}
 T {estimated wire load} 780 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 370 0 0 {name=l131 lab=st}
-C {lab_pin.sym} 900 430 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 900 370 0 0 {name=l173 lab=st}
+C {lab_pin.sym} 900 430 0 0 {name=l174 lab=vss}
 T {estimated wire load} 930 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 370 0 0 {name=l133 lab=md}
-C {lab_pin.sym} 1050 430 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1050 370 0 0 {name=l175 lab=md}
+C {lab_pin.sym} 1050 430 0 0 {name=l176 lab=vss}
 T {estimated wire load} 1080 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l135 lab=ma}
-C {lab_pin.sym} 1200 430 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 1200 370 0 0 {name=l177 lab=ma}
+C {lab_pin.sym} 1200 430 0 0 {name=l178 lab=vss}
 T {estimated wire load} 1230 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 0 {name=l137 lab=mb}
-C {lab_pin.sym} 1350 430 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 1350 370 0 0 {name=l179 lab=mb}
+C {lab_pin.sym} 1350 430 0 0 {name=l180 lab=vss}
 T {estimated wire load} 1380 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=l139 lab=mo}
-C {lab_pin.sym} 1500 430 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 1500 370 0 0 {name=l181 lab=mo}
+C {lab_pin.sym} 1500 430 0 0 {name=l182 lab=vss}
 T {estimated wire load} 1530 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 400 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1650 370 0 0 {name=l141 lab=vcb}
-C {lab_pin.sym} 1650 430 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1650 370 0 0 {name=l183 lab=vcb}
+C {lab_pin.sym} 1650 430 0 0 {name=l184 lab=vss}
 T {estimated wire load} 1680 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 0 {name=l143 lab=vc1}
-C {lab_pin.sym} 1800 430 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 1800 370 0 0 {name=l185 lab=vc1}
+C {lab_pin.sym} 1800 430 0 0 {name=l186 lab=vss}
 T {estimated wire load} 1830 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1950 400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1950 370 0 0 {name=l145 lab=me}
-C {lab_pin.sym} 1950 430 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 1950 370 0 0 {name=l187 lab=me}
+C {lab_pin.sym} 1950 430 0 0 {name=l188 lab=vss}
 T {estimated wire load} 1980 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l147 lab=dn5}
-C {lab_pin.sym} 2100 430 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 2100 370 0 0 {name=l189 lab=dn5}
+C {lab_pin.sym} 2100 430 0 0 {name=l190 lab=vss}
 T {estimated wire load} 2130 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 370 0 0 {name=l149 lab=dno}
-C {lab_pin.sym} 2250 430 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 2250 370 0 0 {name=l191 lab=dno}
+C {lab_pin.sym} 2250 430 0 0 {name=l192 lab=vss}
 T {estimated wire load} 2280 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 370 0 0 {name=l151 lab=dnc}
-C {lab_pin.sym} 2400 430 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} 2400 370 0 0 {name=l193 lab=dnc}
+C {lab_pin.sym} 2400 430 0 0 {name=l194 lab=vss}
 T {estimated wire load} 2430 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2550 400 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2550 370 0 0 {name=l195 lab=kick}
+C {lab_pin.sym} 2550 430 0 0 {name=l196 lab=vss}
+T {estimated wire load} 2580 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 400 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2700 370 0 0 {name=l197 lab=mk}
+C {lab_pin.sym} 2700 430 0 0 {name=l198 lab=vss}
+T {estimated wire load} 2730 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2850 400 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2850 370 0 0 {name=l199 lab=pbias_cmp}
+C {lab_pin.sym} 2850 430 0 0 {name=l200 lab=vss}
+T {estimated wire load} 2880 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 400 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 0 {name=l201 lab=pcas_cmp}
+C {lab_pin.sym} 3000 430 0 0 {name=l202 lab=vss}
+T {estimated wire load} 3030 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3150 400 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3150 370 0 0 {name=l203 lab=mq}
+C {lab_pin.sym} 3150 430 0 0 {name=l204 lab=vss}
+T {estimated wire load} 3180 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3300 400 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3300 370 0 0 {name=l205 lab=dnq}
+C {lab_pin.sym} 3300 430 0 0 {name=l206 lab=vss}
+T {estimated wire load} 3330 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3450 400 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3450 370 0 0 {name=l207 lab=dnr}
+C {lab_pin.sym} 3450 430 0 0 {name=l208 lab=vss}
+T {estimated wire load} 3480 380 0 0 0.20 0.20 {}
 T {CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with timestep too small on md during the 1 ms ramp at slow_cold} 0 520 0 0 0.20 0.20 {}
 T {Generated by xschem/generate_bias_cells.py} -400 -520 0 0 0.30 0.30 {}

@@ -3,7 +3,7 @@ isq_bias line sensitivity
 vdd vdd 0 dc {vdd}
 
 * device under test
-xbias vdd 0 pbias pcas isq_bias
+xbias vdd 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias
 
 * measured unit legs, drains at 1.0 V, 0.5 V and vdd - 0.6 V
 xps mu pbias vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1

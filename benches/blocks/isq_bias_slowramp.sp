@@ -4,7 +4,7 @@ isq_bias slow ramp
 vdd vdd 0 pwl(0 0 1m {vdd})
 
 * device under test
-xbias vdd 0 pbias pcas isq_bias
+xbias vdd 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias
 
 * measured unit leg and the rest of the chip's legs
 xps mu pbias vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1

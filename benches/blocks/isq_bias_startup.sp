@@ -5,7 +5,7 @@ isq_bias start-up
 vdd vdd 0 dc {vdd} pwl(0 {vstart} 10u {vdd})
 
 * device under test
-xbias vdd 0 pbias pcas isq_bias
+xbias vdd 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias
 
 * measured unit leg, its load ramped with the supply
 xps mu pbias vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1

@@ -16,20 +16,20 @@ xbias_code31 vdd pbias_code31 bias_leg
 
 * Break the ptat_stage loop between vout and fb, load it with the next stage
 vin_stage vin_stage 0 0.3
-xstage vdd 0 pbias_stage pbias_stage vin_stage out_stage fb_stage ptat_stage
+xstage vdd 0 pbias_stage pbias_stage vin_stage out_stage fb_stage vdd ptat_stage
 vprobe_stage out_stage fb_stage dc 0 ac 0
 iprobe_stage 0 out_stage dc 0 ac 0
 xwire_stage out_stage 0 cparasitic c=20f
-xnext vdd 0 pbias_stage pbias_stage out_stage out_next out_next ptat_stage
+xnext vdd 0 pbias_stage pbias_stage out_stage out_next out_next vdd ptat_stage
 
 * Break the trim stage loop at codes 0, 16 and 31, loaded by 1 pF and the comparator input
 vin_trim vin_trim 0 0.55
 vhigh high_drive 0 {dvdd}
 rhigh high_drive high 1k
 rlow low 0 1k
-xcode0 vdd 0 dvdd pbias_code0 pbias_code0 vin_trim out_code0 fb_code0 low low low low low low ptat_trim_stage
-xcode16 vdd 0 dvdd pbias_code16 pbias_code16 vin_trim out_code16 fb_code16 high low low low low low ptat_trim_stage
-xcode31 vdd 0 dvdd pbias_code31 pbias_code31 vin_trim out_code31 fb_code31 high high high high high low ptat_trim_stage
+xcode0 vdd 0 dvdd pbias_code0 pbias_code0 vin_trim out_code0 fb_code0 low low low low low low vdd ptat_trim_stage
+xcode16 vdd 0 dvdd pbias_code16 pbias_code16 vin_trim out_code16 fb_code16 high low low low low low vdd ptat_trim_stage
+xcode31 vdd 0 dvdd pbias_code31 pbias_code31 vin_trim out_code31 fb_code31 high high high high high low vdd ptat_trim_stage
 vprobe_code0 out_code0 fb_code0 dc 0 ac 0
 iprobe_code0 0 out_code0 dc 0 ac 0
 vprobe_code16 out_code16 fb_code16 dc 0 ac 0

@@ -8,8 +8,8 @@ ibias pbias 0 100n
 * Drive stage 1 and load it with stage 2
 vdd vdd 0 {vdd}
 vin vin 0 0.3
-xstage vdd 0 pbias pbias vin vout vout ptat_stage
-xload vdd 0 pbias pbias vout vout2 vout2 ptat_stage
+xstage vdd 0 pbias pbias vin vout vout vdd ptat_stage
+xload vdd 0 pbias pbias vout vout2 vout2 vdd ptat_stage
 
 * Copy the bias of M11, M12, MD1 and MT2 onto replica devices
 * Extraction renumbers the stage's devices, so the margins are read from these copies.

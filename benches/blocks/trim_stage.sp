@@ -25,7 +25,7 @@ rtrim1 drive1 trim1 1k
 rtrim0 drive0 trim0 1k
 rhalf drive_half half 1k
 
-xstage vdd 0 dvdd pbias pbias vin vout vout trim4 trim3 trim2 trim1 trim0 half ptat_trim_stage
+xstage vdd 0 dvdd pbias pbias vin vout vout trim4 trim3 trim2 trim1 trim0 half vdd ptat_trim_stage
 
 .option method=gear reltol=1e-4
 .control

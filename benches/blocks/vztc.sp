@@ -2,7 +2,7 @@ vztc of junction and divider
 .include netlist/target.spice
 
 vdd vdd 0 {vdd}
-xbias vdd 0 pbias pcas isq_bias
+xbias vdd 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias
 
 * adopted PMOS divider, its current drawn from vbe
 xjp vdd 0 pbias pcas vbe ctat_junction

@@ -9,11 +9,11 @@ ibias pbias 0 100n
 
 * Break the loop between vout and fb, load it with the next stage
 vin vin 0 0.3
-xstage vdd 0 pbias pbias vin out fb ptat_stage
+xstage vdd 0 pbias pbias vin out fb vdd ptat_stage
 vprobe out fb dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xwire out 0 cparasitic c=20f
-xnext vdd 0 pbias pbias out out_next out_next ptat_stage
+xnext vdd 0 pbias pbias out out_next out_next vdd ptat_stage
 
 .option method=gear reltol=1e-4
 .control

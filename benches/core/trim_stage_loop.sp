@@ -20,9 +20,9 @@ rhigh high_drive high 1k
 rlow low 0 1k
 
 * Break each loop between vout and fb
-xcode0 vdd 0 dvdd pbias_code0 pbias_code0 vin out_code0 fb_code0 low low low low low low ptat_trim_stage
-xcode16 vdd 0 dvdd pbias_code16 pbias_code16 vin out_code16 fb_code16 high low low low low low ptat_trim_stage
-xcode31 vdd 0 dvdd pbias_code31 pbias_code31 vin out_code31 fb_code31 high high high high high low ptat_trim_stage
+xcode0 vdd 0 dvdd pbias_code0 pbias_code0 vin out_code0 fb_code0 low low low low low low vdd ptat_trim_stage
+xcode16 vdd 0 dvdd pbias_code16 pbias_code16 vin out_code16 fb_code16 high low low low low low vdd ptat_trim_stage
+xcode31 vdd 0 dvdd pbias_code31 pbias_code31 vin out_code31 fb_code31 high high high high high low vdd ptat_trim_stage
 vprobe_code0 out_code0 fb_code0 dc 0 ac 0
 iprobe_code0 0 out_code0 dc 0 ac 0
 vprobe_code16 out_code16 fb_code16 dc 0 ac 0
