@@ -10,6 +10,8 @@ set tail_nf 6
 set cascode_w 2
 set cascode_l 2
 set cascode_nf 6
+set kick_w 1
+set kick_l 4
 set unit_w 4
 set unit_l 25
 set mim_side 36.5
@@ -29,6 +31,9 @@ set pair_y [expr {$block_top + 6.7}]
 set pair_top [expr {$pair_y + $pair_w + 1.24}]
 set tail_y [expr {$pair_top + 10.76}]
 set cascode_x [expr {$tail_nf * ($tail_l + 0.38) + 4.54}]
+set cascode_right [expr {$cascode_x + $cascode_nf * ($cascode_l + 0.38) + 1.54}]
+set kick_x [expr {$cascode_right + 3}]
+set kick_right [expr {$kick_x + $kick_l + 0.38 + 1.54}]
 set mirror_spine -3
 set vss_spine -5.5
 set vout_spine [expr {$row_right + 3.52}]
@@ -135,7 +140,8 @@ for {set index 0} {$index <= $pair_nf} {incr index} {
 set mirror_y [expr {$pair_y + 0.62 + $pair_w / 6.0}]
 set vout_y [expr {$pair_y + 0.62 + $pair_w / 2.0}]
 set common_y [expr {$pair_y + 0.62 + $pair_w * 5.0 / 6.0}]
-rect metal3 [expr {$mirror_spine - 0.5}] [expr {$mirror_y - 0.35}] [expr {[lindex $columns end] + 0.35}] [expr {$mirror_y + 0.35}]
+set kick_drain [column $kick_x $kick_l 1]
+rect metal3 [expr {$mirror_spine - 0.5}] [expr {$mirror_y - 0.35}] [expr {$kick_drain + 0.5}] [expr {$mirror_y + 0.35}]
 via3 $mirror_spine $mirror_y
 rect metal4 [expr {$mirror_spine - 0.5}] [expr {$row_base - $row_pitch + $unit_w + 4.6}] [expr {$mirror_spine + 0.5}] [expr {$mirror_y + 0.35}]
 foreach index {0 1 5 6} {
@@ -179,13 +185,13 @@ set last [lindex $columns end]
 rect metal2 [expr {$first - 0.1}] [expr {$pair_y + 0.255}] [expr {$first + 0.8}] [expr {$pair_y + 0.9}]
 rect metal2 [expr {$last - 0.8}] [expr {$pair_y + 0.255}] [expr {$last + 0.1}] [expr {$pair_y + 0.9}]
 
-# Tail MT1 and cascode MT2 in the vdd well
-puts "ptat_stage: tail and cascode"
+# Tail MT1, cascode MT2 and precharge MK in the vdd well
+puts "ptat_stage: tail, cascode and precharge"
 place sg13_hv_pmos xtail 0 $tail_y w $tail_w l $tail_l nf $tail_nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0
 place sg13_hv_pmos xcascode $cascode_x $tail_y w $cascode_w l $cascode_l nf $cascode_nf topc 1 botc 0 conn_gates 1 viagate 0 guard 0
-set cascode_right [expr {$cascode_x + $cascode_nf * ($cascode_l + 0.38) + 1.54}]
-rect nwell -1 [expr {$tail_y - 2.5}] [expr {$cascode_right + 1}] [expr {$tail_y + $tail_w + 1.24}]
-tap ntap 0 [expr {$tail_y - 1.8}] $cascode_right [expr {$tail_y - 0.8}]
+place sg13_hv_pmos xkick $kick_x $tail_y w $kick_w l $kick_l nf 1 topc 1 botc 0 viagate 0 guard 0
+rect nwell -1 [expr {$tail_y - 2.5}] [expr {$kick_right + 1}] [expr {$tail_y + $tail_w + 1.24}]
+tap ntap 0 [expr {$tail_y - 1.8}] $kick_right [expr {$tail_y - 0.8}]
 set tail_track [expr {$tail_y - 2.95}]
 set common_track [expr {$tail_y - 4.55}]
 rect metal3 0.4 [expr {$tail_track - 0.35}] [expr {$cascode_right - 0.4}] [expr {$tail_track + 0.35}]
@@ -212,6 +218,16 @@ for {set index 0} {$index <= $cascode_nf} {incr index} {
 rect metal4 [expr {$common_spine - 0.5}] [expr {$common_y - 0.35}] [expr {$common_spine + 0.5}] [expr {$common_track + 0.35}]
 via3 $common_spine $common_track
 via3 $common_spine $common_y
+
+# MK source to the vdd tap, drain down to the mirror track of the pair
+set kick_source [column $kick_x $kick_l 0]
+rect metal1 [expr {$kick_source - 0.15}] [expr {$tail_y - 1.0}] [expr {$kick_source + 0.15}] [expr {$tail_y + 0.8}]
+rect metal2 [expr {$kick_drain - 0.1}] $tail_track [expr {$kick_drain + 0.1}] [expr {$tail_y + 0.8}]
+via2 $kick_drain $tail_track
+rect metal3 [expr {$kick_drain - 0.4}] $common_track [expr {$kick_drain + 0.4}] $tail_track
+via3 $kick_drain $common_track
+rect metal4 [expr {$kick_drain - 0.5}] [expr {$mirror_y - 0.35}] [expr {$kick_drain + 0.5}] [expr {$common_track + 0.35}]
+via3 $kick_drain $mirror_y
 
 # Output capacitor, top plate on vout, bottom plate on vss
 puts "ptat_stage: output capacitor"
@@ -244,6 +260,7 @@ port_label vdd metal1 10 [expr {$tail_y - 1.3}]
 port_label vss metal1 $vss_spine 20
 port_label pbias metal1 10 [expr {$tail_y + $tail_w + 0.84}]
 port_label pcas metal1 [expr {$cascode_x + 5}] [expr {$tail_y + $cascode_w + 0.84}]
+port_label kick metal1 [expr {$kick_x + 3}] [expr {$tail_y + $kick_w + 0.84}]
 port_label vin metal3 [expr {$pair_x + 2}] $vin_y
 port_label fb metal3 [expr {$pair_x + 2}] $fb_y
 port_label vout metal4 $vout_spine 50

@@ -17,3 +17,19 @@ Magic numbers the devices of an extraction afresh (X0, X1 and so on), so the sch
 MT1 and MT2 are generated with viagate 0, so their joined gate bar is on Metal1 only, which the deck accepts. DRC is now clean and LVS matches.
 
 The stage bench copies the terminal voltages of M11, M12, MD1 and MT2 onto replica devices of the same size, and reads the saturation margins from them. The replicas draw no current from the stage. On the schematic at tt they give the same figures as the direct probes did (margin_m11_vin200_mv 208.35, margin_m12_mv 577.17, margin_diode_mv 467.5, from `signoff sim signoff/rumtrimref.toml stage --corner tt --schematic` with either deck). The bench no longer prints m11_source_area_um2, because a replica has no drawn junctions.
+
+## Precharge device MK
+
+MK (hv PMOS, 1u/4u) is placed at the right end of the tail row, 3 um from the cascode MT2, in the same vdd n-well. The well and its ntap strip are extended to cover it. Its source goes down to the ntap strip on Metal1. Its drain goes down on a Metal4 line to the right of the input pair and joins the mirror track at the pair on Metal3. The gate contact carries the port label `kick` on Metal1. The cell outline did not change, because MK fits in the space left of the vout line.
+
+| Result | Value | Command | Source |
+|---|---|---|---|
+| DRC | 0 errors | `signoff run signoff/rumtrimref_core.toml --only drc,lvs,pex` | layout |
+| LVS | match | same run | layout |
+| ptat_stage.area_um2 | 19133 | same run | layout |
+| ptat_stage.wiring_fF | 638.1 | same run | extracted layout |
+| mirror_row_output_on_diode | caught by lvs:ptat_stage | `signoff run signoff/rumtrimref_core.toml --only faults` | layout |
+| stage_loop phase margin at tt | 69.3 deg, unity gain at 160 kHz, loop gain 58.7 dB | `signoff sim signoff/rumtrimref_core.toml stage_loop --corner tt` | extracted layout |
+| stage margins at fast_hot (M11 at vin 200 mV, M12, diode) | 154.1 mV, 361.4 mV, 282.3 mV | `signoff sim signoff/rumtrimref.toml stage --corner fast_hot` | extracted layout |
+
+Note that both benches tie `kick` to vdd, so MK is off in them and the precharge itself is not exercised by these runs.
