@@ -6,8 +6,11 @@ rumtrimref start-up
 * DVDD and the fuse levels are valid 40 us after VDD starts
 .param dvdd_start=30u dvdd_valid=40u fuse_level=0
 
+* Brown-out: VDD falls to 0.5 V at 150 us for 20 us, then ramps back in 10 us
+.param dip_level=0.5
+
 * supplies: DC values for the operating point, ramps for the transient
-vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 150u {vdd} 151u {dip_level} 171u {dip_level} 181u {vdd})
 vdvdd DVDD 0 dc {dvdd} pwl(0 0 {dvdd_start} 0 {dvdd_valid} {dvdd})
 vtrim_pin VTRIM 0 0
 
@@ -31,13 +34,13 @@ cload VREF 0 1p
 save VREF
 dc temp 125 -40 -5
 wrdata startup_op_code0.dat v(VREF)
-tran 50n 150u
+tran 50n 300u
 wrdata startup_code0.dat v(VREF)
 alterparam fuse_level=1
 reset
 dc temp 125 -40 -5
 wrdata startup_op_code31.dat v(VREF)
-tran 50n 150u
+tran 50n 300u
 wrdata startup_code31.dat v(VREF)
 .endc
 .end

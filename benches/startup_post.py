@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up time against the operating point at the same code"""
+"""Start-up time and VREF peaks against the operating point at the same code"""
 
 import os
 import sys
@@ -13,11 +13,15 @@ from rumtrim import measure, spice
 
 SETTLE_BAND = 0.01
 FINAL_WINDOW = 0.10
+RAMP_RECORD_US = (0.0, 150.0)
+BROWNOUT_RECORD_US = (150.0, 300.0)
 
 workdir = Path(os.environ["SIGNOFF_DIR"])
 temperature = float(os.environ["SIGNOFF_TEMP"])
 target = spice.target_voltage()
 times = []
+ramp_peaks = []
+brownout_peaks = []
 in_window = 1
 for code in (0, 31):
     operating = sorted(spice.read_table(workdir / f"startup_op_code{code}.dat", 1))
@@ -32,11 +36,28 @@ for code in (0, 31):
         in_window = 0
 
     rows = spice.read_table(workdir / f"startup_code{code}.dat", 1)
-    time = [row[0] for row in rows]
-    vref = [row[1] for row in rows]
-    settle = measure.settle_time(time, vref, final, SETTLE_BAND) * 1e6
+    time = np.array([row[0] for row in rows])
+    vref = np.array([row[1] for row in rows])
+
+    # Judge the first ramp on its own record
+    ramp_time, ramp_vref = measure.window(time, vref, RAMP_RECORD_US[0] * 1e-6, RAMP_RECORD_US[1] * 1e-6)
+    settle = measure.settle_time(ramp_time, ramp_vref, final, SETTLE_BAND) * 1e6
     print(f"settle_code{code}_us = {settle:.3f}")
     times.append(settle)
+    peak = measure.peak_pct(time, vref, final, *(edge * 1e-6 for edge in RAMP_RECORD_US))
+    print(f"vref_peak_code{code}_pct = {peak:.2f}")
+    ramp_peaks.append(peak)
+
+    # Judge the return from the brown-out
+    start, stop = (edge * 1e-6 for edge in BROWNOUT_RECORD_US)
+    peak = measure.peak_pct(time, vref, final, start, stop)
+    dip_time, dip_vref = measure.window(time, vref, start, stop)
+    recovery = measure.settle_time(dip_time, dip_vref, final, SETTLE_BAND, start=start) * 1e6
+    print(f"brownout_peak_code{code}_pct = {peak:.2f}")
+    print(f"brownout_settle_code{code}_us = {recovery:.3f}")
+    brownout_peaks.append(peak)
 
 print(f"startup_final_ok = {in_window}")
 print(f"settle_us = {measure.worst(times, 'max'):.3f}")
+print(f"vref_peak_pct = {measure.worst(ramp_peaks, 'max'):.2f}")
+print(f"brownout_peak_pct = {measure.worst(brownout_peaks, 'max'):.2f}")

@@ -89,10 +89,12 @@ module sar_trim (
     end
   end
 
-  // Gate the comparator clock with an enable that moves while clk is low
+  // Gate the comparator clock with an enable that moves while clk is low. Hold the first
+  // comparator clock back by one period after CMP_EN, because the preamplifier tail takes
+  // about 10 us to charge at slow_cold and kicked VREF by 18% when the input closed sooner.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) clock_gate <= 1'b0;
-    else clock_gate <= cmp_en;
+    else clock_gate <= cmp_en && (settled || state == SEARCH);
   end
 
   assign cmp_clk = clk & clock_gate;

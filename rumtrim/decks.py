@@ -80,8 +80,9 @@ def trim_search(corner, temperature=None):
         "cload VREF 0 1p",
         "",
         ".control",
-        "save VREF CODE4 CODE3 CODE2 CODE1 CODE0 DONE HALF",
+        "save VREF CODE4 CODE3 CODE2 CODE1 CODE0 DONE HALF CMP_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
         f"tran 20n {STOP_US:g}u",
+        "wrdata search_wave.dat v(VREF) v(CMP_EN) v(DONE) v(HALF) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)",
         f"meas tran vref_pretrim avg v(VREF) from={PRETRIM_US[0]:g}u to={PRETRIM_US[1]:g}u",
         f"meas tran vref_final avg v(VREF) from={FINAL_US[0]:g}u to={FINAL_US[1]:g}u",
     ]

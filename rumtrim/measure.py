@@ -63,6 +63,46 @@ def settle_time(time, value, final, tolerance, start=0.0):
     return t[last_out + 1] - start
 
 
+def window(time, value, start, stop):
+    """The part of a record from start to stop, which must lie inside it."""
+    t, v = _clean_pair(time, value, "window")
+    if start >= stop:
+        raise MeasurementError(f"window: start {start:g} is not before stop {stop:g}")
+    _covers(t, start, stop, "window", slack=1e-12)
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 3:
+        raise MeasurementError("window: fewer than three points inside")
+    return t[inside], v[inside]
+
+
+def peak_pct(time, value, final, start, stop):
+    """Highest value between start and stop, in percent of the final value."""
+    if final <= 0:
+        raise MeasurementError("peak: the final value must be positive")
+    _, v = window(time, value, start, stop)
+    return 100.0 * float(np.max(v)) / final
+
+
+def excursion_pct(time, value, reference, start, stop):
+    """Largest distance from a reference value between start and stop, in percent of the reference."""
+    if reference <= 0:
+        raise MeasurementError("excursion: the reference value must be positive")
+    _, v = window(time, value, start, stop)
+    return 100.0 * float(np.max(np.abs(v - reference))) / reference
+
+
+def first_crossing(time, value, level, after=0.0):
+    """First time after the given one at which value rises through level."""
+    t, v = _clean_pair(time, value, "crossing")
+    later = t >= after
+    above = (v >= level) & later
+    below = (v < level) & later
+    for index in np.nonzero(above)[0]:
+        if index > 0 and below[index - 1]:
+            return float(t[index])
+    raise MeasurementError(f"crossing: no rise through {level:g} after {after:g}")
+
+
 def error_pct(vref, target):
     """Trimmed VREF against the target, in percent."""
     if not np.isfinite(vref) or not np.isfinite(target) or target <= 0:

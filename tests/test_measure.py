@@ -137,3 +137,70 @@ def test_trim_steps_refuses_gaps_and_falling_ramp():
         measure.trim_steps([0, 1, 3, 4], [0.5, 0.51, 0.52, 0.53])
     with pytest.raises(MeasurementError):
         measure.trim_steps(np.arange(8), 0.5 - 1e-3 * np.arange(8))
+
+
+def overshoot_record():
+    time = np.linspace(0, 100e-6, 1001)
+    value = 0.5 * (1 - np.exp(-time / 5e-6)) + 0.2 * np.exp(-((time - 20e-6) / 2e-6) ** 2)
+    return time, value
+
+
+def test_peak_of_known_bump():
+    time, value = overshoot_record()
+    top = 0.5 * (1 - np.exp(-4.0)) + 0.2
+    assert measure.peak_pct(time, value, 0.5, 0.0, 100e-6) == pytest.approx(100 * top / 0.5, abs=0.05)
+    assert measure.peak_pct(time, value, 0.25, 0.0, 100e-6) == pytest.approx(100 * top / 0.25, abs=0.1)
+
+
+def test_peak_only_inside_window():
+    time, value = overshoot_record()
+    assert measure.peak_pct(time, value, 0.5, 50e-6, 100e-6) == pytest.approx(100.0, abs=0.01)
+
+
+def test_peak_ignores_record_order():
+    time, value = overshoot_record()
+    assert measure.peak_pct(time[::-1], value[::-1], 0.5, 0.0, 100e-6) == pytest.approx(
+        measure.peak_pct(time, value, 0.5, 0.0, 100e-6))
+
+
+def test_excursion_both_signs():
+    time = np.linspace(0, 10e-6, 101)
+    dip = 0.5 - 0.01 * np.exp(-((time - 5e-6) / 1e-6) ** 2)
+    rise = 0.5 + 0.02 * np.exp(-((time - 5e-6) / 1e-6) ** 2)
+    assert measure.excursion_pct(time, dip, 0.5, 0.0, 10e-6) == pytest.approx(2.0, abs=0.01)
+    assert measure.excursion_pct(time, rise, 0.5, 0.0, 10e-6) == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 200e-6), (60e-6, 40e-6), (-1e-6, 10e-6)])
+def test_window_outside_record_fails(start, stop):
+    time, value = overshoot_record()
+    with pytest.raises(MeasurementError):
+        measure.peak_pct(time, value, 0.5, start, stop)
+
+
+def test_peak_of_garbled_record_fails():
+    time, value = overshoot_record()
+    value[10] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.peak_pct(time, value, 0.5, 0.0, 100e-6)
+    with pytest.raises(MeasurementError):
+        measure.peak_pct(time, value[:-1], 0.5, 0.0, 100e-6)
+    with pytest.raises(MeasurementError):
+        measure.excursion_pct(time, value, 0.0, 0.0, 100e-6)
+
+
+def test_first_crossing_of_known_edges():
+    time = np.linspace(0, 100e-6, 1001)
+    enable = np.where((time >= 40e-6) & (time < 70e-6), 1.2, 0.0)
+    assert measure.first_crossing(time, enable, 0.6) == pytest.approx(40e-6)
+    assert measure.first_crossing(time, 2 * enable, 1.2) == pytest.approx(40e-6)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing(time, enable, 0.6, after=50e-6)
+
+
+def test_first_crossing_needs_a_rise():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing(time, np.full(101, 1.2), 0.6)
+    with pytest.raises(MeasurementError):
+        measure.first_crossing(time, 1.2 - time * 1e5, 0.6)
