@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/sar_trim_cosim.so
 
-.PHONY: all netlists cosim clean
+.PHONY: all netlists cosim layout clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+LAYOUTS := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
+layout: $(LAYOUTS)
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	@test -f $@ || { echo "layout script wrote no $@"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

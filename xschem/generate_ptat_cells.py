@@ -146,10 +146,6 @@ def ptat_trim_stage(root, diode_fingers=7, output_fingers=2):
         sheet.mos("pmos", f"MIP{index}", x, 1200, inverted, source, "dvdd", "dvdd", "1u", "0.5u", 1,
                   "DVDD inverter" if index == 0 else "")
         sheet.mos("nmos", f"MIN{index}", x, 1320, inverted, source, "vss", "vss", "0.5u", "0.5u", 1, "")
-    sheet.cap("cap_cpara", "CW1", 600, 0, "tail", "vss", "model=cparasitic C=3f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW2", 600, 150, "common", "vss", "model=cparasitic C=5f", "estimated wire load")
-    sheet.cap("cap_cpara", "CW3", 600, 300, "mirror", "vss", "model=cparasitic C=40f", "estimated wire load, array gate line")
-    sheet.cap("cap_cpara", "CW4", 600, 450, "vout", "vss", "model=cparasitic C=30f", "estimated wire load, array drain line")
     ports = ["vdd", "vss", "dvdd", "pbias", "pcas", "vin", "vout", "fb",
              "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
     sheet.ports(ports)

@@ -236,22 +236,6 @@ C {lab_pin.sym} 280 1320 0 0 {name=l173 lab=half}
 C {lab_pin.sym} 320 1290 0 1 {name=l174 lab=halfb}
 C {lab_pin.sym} 320 1350 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 320 1320 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l177 lab=tail}
-C {lab_pin.sym} 600 30 0 1 {name=l178 lab=vss}
-T {estimated wire load} 620 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 150 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 120 0 1 {name=l179 lab=common}
-C {lab_pin.sym} 600 180 0 1 {name=l180 lab=vss}
-T {estimated wire load} 620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 1 {name=l181 lab=mirror}
-C {lab_pin.sym} 600 330 0 1 {name=l182 lab=vss}
-T {estimated wire load, array gate line} 620 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 420 0 1 {name=l183 lab=vout}
-C {lab_pin.sym} 600 480 0 1 {name=l184 lab=vss}
-T {estimated wire load, array drain line} 620 440 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=dvdd}
