@@ -15,6 +15,7 @@ set pair_l 13
 set inverter_l 0.5
 set inverter_pw 1
 set inverter_nw 0.5
+set row_fingers 20
 
 # wiring pitches (um)
 set track_w 0.3
@@ -33,7 +34,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# bus per net, left of every row
+# give every net a bus left of the rows
 set nets {vss vdd dvdd pbias pcas vin fb vout mirror tail common
     sdf sd4 sd3 sd2 sd1 sd0 sdh sof so4 so3 so2 so1 so0 soh
     trim4 trim3 trim2 trim1 trim0 half trimb4 trimb3 trimb2 trimb1 trimb0 halfb}
@@ -168,13 +169,21 @@ proc tap_if_due {} {
 set auto_taps 1
 set min_tracks 1
 
-# DVDD inverters
+# DVDD inverters, three to a row
+proc inverse {net} { return [regsub {([0-9]*)$} $net {b\1}] }
+set inputs {{trim4 trim3 trim2} {trim1 trim0 half}}
 tap_row
-row [list {nmos 0.5 0.5 1 trimb4 vss trim4} {nmos 0.5 0.5 1 trimb3 vss trim3} {nmos 0.5 0.5 1 trimb2 vss trim2}]
-row [list {nmos 0.5 0.5 1 trimb1 vss trim1} {nmos 0.5 0.5 1 trimb0 vss trim0} {nmos 0.5 0.5 1 halfb vss half}]
+foreach group $inputs {
+    set devices {}
+    foreach input $group { lappend devices [list nmos $inverter_nw $inverter_l 1 [inverse $input] vss $input] }
+    row $devices
+}
 tap_row
-row [list {pmos 1 0.5 1 trimb4 dvdd trim4} {pmos 1 0.5 1 trimb3 dvdd trim3} {pmos 1 0.5 1 trimb2 dvdd trim2}] "" dvdd
-row [list {pmos 1 0.5 1 trimb1 dvdd trim1} {pmos 1 0.5 1 trimb0 dvdd trim0} {pmos 1 0.5 1 halfb dvdd half}] "" dvdd
+foreach group $inputs {
+    set devices {}
+    foreach input $group { lappend devices [list pmos $inverter_pw $inverter_l 1 [inverse $input] dvdd $input] }
+    row $devices "" dvdd
+}
 
 # tail, cascode and pair
 row [list [list pmos $tail_w $tail_l $tail_fingers tail vdd pbias]] "" vdd
@@ -209,7 +218,7 @@ tap_row
 
 # mirror array, symmetric about its centre row
 proc mirror_row {segment fingers center} {
-    global mirror_l finger_w half_diode_w half_output_w row_y moment_x moment_y weight
+    global mirror_l finger_w half_diode_w half_output_w row_y moment_y weight
     set node s[string tolower $segment]
     set drain [expr {[string index $segment 0] eq "D" ? "mirror" : "vout"}]
     set w [expr {$segment eq "DH" ? $half_diode_w : ($segment eq "OH" ? $half_output_w : $finger_w)}]
@@ -229,17 +238,20 @@ set diode_rows 0
 set output_rows 0
 for {set index 0} {$index < 28} {incr index} {
     if {int(($index + 1) * 10 / 28) > int($index * 10 / 28)} {
-        lappend fixed [list OF [expr {$output_rows % 2 ? 19 : 20}]]
+        lappend fixed [list OF [expr {$row_fingers - $output_rows % 2}]]
         incr output_rows
     } else {
-        lappend fixed [list DF [expr {$diode_rows % 2 ? 19 : 20}]]
+        lappend fixed [list DF [expr {$row_fingers - $diode_rows % 2}]]
         incr diode_rows
     }
 }
 set upper [concat $binary $fixed]
 set lower [lreplace $upper 0 0 {O0 2}]
-set array_width [row_width [list {nmos 0.5 25 1} {nmos 0.5 25 20} {nmos 0.5 25 1}] $row_gap]
+set widest [list nmos $finger_w $mirror_l $row_fingers]
+set end [list nmos $finger_w $mirror_l 1]
+set array_width [row_width [list $end $widest $end] $row_gap]
 set center [expr {$row_x + $array_width / 2.0}]
+
 # keep the tie rows symmetric too, one every four rows from the centre
 # Every array row gets the output rows' four tracks, so that the pitch is the same on both sides.
 set auto_taps 0
