@@ -55,6 +55,9 @@ set tap_rows {}
 set last_tap -1e9
 set right_edge 0.0
 
+# The offsets below follow the kit generator's hv devices, which it does not report.
+# A contact column is 0.38 um wide, the first one is centred 0.15 um in, and the gate strap
+# lies 0.22 um above the diffusion. Check them again after a kit update.
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc device_width {kind l nf} {
     set well [expr {$kind eq "pmos" ? 0.62 : 0.0}]
@@ -71,7 +74,7 @@ proc row_width {devices gap} {
 
 # join one terminal to its track with an M2 drop
 proc drop {x top net} {
-    global track_y bus_lo bus_hi track_lo track_hi
+    global track_y track_hi
     set y $track_y($net)
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $top
     rect via2 [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.25}]
@@ -218,13 +221,13 @@ tap_row
 
 # mirror array, symmetric about its centre row
 proc mirror_row {segment fingers center} {
-    global mirror_l finger_w half_diode_w half_output_w row_y moment_y weight
+    global mirror_l finger_w half_diode_w half_output_w row_y row_gap moment_y weight
     set node s[string tolower $segment]
     set drain [expr {[string index $segment 0] eq "D" ? "mirror" : "vout"}]
     set w [expr {$segment eq "DH" ? $half_diode_w : ($segment eq "OH" ? $half_output_w : $finger_w)}]
     set dummy [list nmos $w $mirror_l 1 vss vss vss]
     row [list $dummy [list nmos $w $mirror_l $fingers $drain $node mirror] $dummy] $center
-    set y [expr {$row_y - 0.6 - ($w + 0.55) / 2.0}]
+    set y [expr {$row_y - $row_gap - ($w + 0.55) / 2.0}]
     if {![info exists weight($segment)]} { set weight($segment) 0; set moment_y($segment) 0.0 }
     incr weight($segment) $fingers
     set moment_y($segment) [expr {$moment_y($segment) + $fingers * $y}]
