@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 COSIM := $(BUILD)/cosim/sar_trim_cosim.so
 
-.PHONY: all netlists cosim layout clean
+.PHONY: all netlists cosim layout merged clean
 
-all: netlists cosim layout
+all: netlists cosim layout merged
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
 	@test -f $@ || { echo "layout script wrote no $@"; exit 1; }
+
+# Extract the trim stage with its parallel fingers merged
+MERGED := $(BUILD)/merged/ptat_trim_stage.spice
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/extract_merged.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && CELL=$* GDS=$(abspath $<) SCHEMATIC=$(abspath $(BUILD)/xschem/$*.spice) NETLIST=$(notdir $@) \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(abspath layout/extract_merged.tcl) </dev/null > $*.log 2>&1
+	@grep -q '^\.subckt $* vdd' $@ || { echo "merged extraction of $* has no subcircuit with ports, see $(dir $@)$*.log"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

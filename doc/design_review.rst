@@ -130,3 +130,55 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        core devices of isq_bias, which were enlarged at constant W/L. The sigma fell to 2.4 mV
        (model 2.8 mV) and the worst of 20 samples to 40 ppm/C.
      - drift_mismatch row; trim_yield row; model bench
+   * - L1
+     - The start-up bench at tt and 3.6 V showed VREF at 1.65 V, 8 us into the ramp, against a
+       final 0.490 V, and above 110% of final for about 6 us. Other corners showed 1.1 to
+       1.7 V, and a return of VDD after a dip to 0.8 V gave 121 to 134%. The start-up row
+       judged only the settling.
+     - Serious for the chip: the buck and LDO loops follow VREF
+     - A precharge PMOS (MK) on each stage's mirror gate line, held on by the new kick line of
+       isq_bias until a unit leg charges 2 pF on it, so every output approaches its final
+       value from below. Peaks are now 100.0 to 106.7% of final on the ramps and 100.1 to
+       102.3% after a dip to 0.5 V. A dip to 0.8 V at fast_hot still gives 126 to 128%,
+       listed as open.
+     - startup bench (startup_peak and brownout_peak rows, codes 0 and 31, every corner)
+   * - L2
+     - In the typical search pcas fell by 127 mV when CMP_EN rose, and VREF moved from
+       514.5 mV to 533.1 mV (+3.6%) for about 20 us, then fell to 498.3 mV at DONE.
+     - Medium: the loops see the step during production trim
+     - Own bias lines for the comparator from isq_bias (pbias_cmp, pcas_cmp). The first
+       comparator clock comes a period later (D7). The excursion is now 0.17 to 0.79% at
+       CMP_EN and 0.11 to 0.43% at DONE.
+     - search bench (enable_step and done_step rows, every corner)
+   * - L3
+     - Output noise of 160 uVrms at tt against the 60 uVrms stretch row. 134.5 uVrms of it
+       is thermal noise of the isq_bias core, carried by pbias and pcas into all four tails.
+     - Stretch row only
+     - Not yet fixed. Filtering of the bias lines, with a start-up bypass, is the planned fix.
+     - noise bench; pending row noise_stretch
+   * - L4
+     - The ceiling VBE_ext n/(n + 1) given for the nominal value leaves out the non-PTAT part
+       of the chain, whose sign is a design choice. The pairs of the reference thesis
+       (Chapter 4) extrapolate to +121 mV at 0 K, those of this chain to about -40 mV.
+     - The nominal value, 0.515 V against about 0.7 V
+     - Recorded attempts on the pairs' inversion levels and the bias temperature dependence
+       (doc/notes on the zero-TC attempts).
+     - zero_tc and drift benches at every corner; pending row nominal_value
+   * - D7
+     - Found in design. With its own bias lines the comparator still kicked VREF by 18.6% at
+       slow_cold when its input switch closed 10 us after CMP_EN, because the preamplifier
+       tail was still charging and its gate capacitance carried the rise into VREF.
+     - Misses the enable_step row at slow_cold
+     - The SAR gates the comparator clock until the settle phase has counted one clock, so
+       the input joins 20 us after CMP_EN (0.29% at slow_cold).
+     - search bench (enable_step row); logic bench and flow rerun with the same figures
+   * - D8
+     - Found in layout. Magic extracts every finger of the trim array, 3,272 MOS in all, and
+       the trim bench on that extraction ran past its 20 minute limit at tt while the
+       stability bench took 12.5 minutes against 17 s on the schematic.
+     - Blocks every bench on the extracted core
+     - The project's own extraction of ptat_trim_stage (layout/extract_merged.tcl) merges
+       parallel fingers of equal length into one instance with M and keeps every coupling
+       capacitance. signoff holds it to an LVS match and to at least half of Magic's
+       capacitance.
+     - lvs and pex of ptat_trim_stage in both configurations
