@@ -10,6 +10,8 @@ set tail_w 2
 set tail_l 20
 set cascode_l 2
 set tail_fingers 6
+set kick_w 1
+set kick_l 4
 set pair_w 15
 set pair_l 13
 set inverter_l 0.5
@@ -35,10 +37,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # give every net a bus left of the rows
-set nets {vss vdd dvdd pbias pcas vin fb vout mirror tail common
+set nets {vss vdd dvdd pbias pcas kick vin fb vout mirror tail common
     sdf sd4 sd3 sd2 sd1 sd0 sdh sof so4 so3 so2 so1 so0 soh
     trim4 trim3 trim2 trim1 trim0 half trimb4 trimb3 trimb2 trimb1 trimb0 halfb}
-set ports {vdd vss dvdd pbias pcas vin vout fb trim4 trim3 trim2 trim1 trim0 half}
+set ports {vdd vss dvdd pbias pcas vin vout fb trim4 trim3 trim2 trim1 trim0 half kick}
 set index 0
 foreach net $nets {
     set bus_x($net) [expr {1.0 + $index * $bus_pitch}]
@@ -188,8 +190,8 @@ foreach group $inputs {
     row $devices "" dvdd
 }
 
-# tail, cascode and pair
-row [list [list pmos $tail_w $tail_l $tail_fingers tail vdd pbias]] "" vdd
+# tail with the precharge device, cascode and pair
+row [list [list pmos $tail_w $tail_l $tail_fingers tail vdd pbias] [list pmos $kick_w $kick_l 1 mirror vdd kick]] "" vdd
 row [list [list pmos $tail_w $cascode_l $tail_fingers common tail pcas]] "" vdd
 set dummy [list pmos $pair_w $pair_l 1 common common common]
 row [list $dummy [list pmos $pair_w $pair_l 1 mirror common vin] [list pmos $pair_w $pair_l 1 vout common fb] \

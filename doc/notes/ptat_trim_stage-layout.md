@@ -4,21 +4,29 @@
 
 The cell is drawn by layout/ptat_trim_stage.tcl with the kit's Magic device generators, and `make layout` writes build/layout/ptat_trim_stage.gds. Every device is a row of one multi-finger instance (or a few), and its drain, source and gate are dropped on Metal2 to Metal3 tracks under the row. The tracks run left to a column of Metal4 buses, one bus for each net, where the ports are labelled.
 
-The mirror array is placed at the top. Each of its 89 rows holds one piece of one segment (at most 20 fingers of 0.5u x 25u), with a dummy finger on vss at either end, and every row is centred on the same vertical axis. The centre row holds MD0. Every other segment is split into two equal halves, placed in mirrored rows above and below the centre row, with the binary and half segments nearest the centre and the fixed rows (MDF and MOF, interleaved) outside them. The substrate tie rows are placed every four rows, symmetrically about the centre row, and every array row has the same four tracks so that the row pitch is the same on both sides. The series switches (0.5u x 2u fingers) are placed below the array, then the pair, cascode and tail, then the DVDD inverters. M11 and M12 are interdigitated as M11 M12 M12 M11, with a dummy at each end, in one n-well tied to common.
+The mirror array is placed at the top. Each of its 89 rows holds one piece of one segment (at most 20 fingers of 0.5u x 25u), with a dummy finger on vss at either end, and every row is centred on the same vertical axis. The centre row holds MD0. Every other segment is split into two equal halves, placed in mirrored rows above and below the centre row, with the binary and half segments nearest the centre and the fixed rows (MDF and MOF, interleaved) outside them. The substrate tie rows are placed every four rows, symmetrically about the centre row, and every array row has the same four tracks so that the row pitch is the same on both sides. The series switches (0.5u x 2u fingers) are placed below the array, then the pair, cascode and tail (with the precharge device MK), then the DVDD inverters. M11 and M12 are interdigitated as M11 M12 M12 M11, with a dummy at each end, in one n-well tied to common.
 
 The Magic script prints the centroid of every segment against the centre row. Every segment's centroid lies on the centre row, except MO0, whose five fingers are split three above and two below, which leaves its centroid 1.26 um above it.
 
 | Figure | Value | Source |
 |---|---|---|
-| Cell size | 601 um x 561 um | build/layout/ptat_trim_stage.gds |
-| ptat_trim_stage.area_um2 | 3.376e5 | `signoff run signoff/rumtrimref_core.toml --only drc,lvs` |
+| Cell size | 602 um x 563 um | build/layout/ptat_trim_stage.gds |
+| ptat_trim_stage.area_um2 | 3.390e5 | `signoff run signoff/rumtrimref_core.toml --only drc,lvs` |
 | DRC | zero errors | same run |
 | LVS | match | same run |
-| Devices in the extraction | 3,272 MOS (180 of them dummies on one net) and 505 capacitors | build/extracted/ptat_trim_stage.spice |
+| Devices in the extraction | 3,273 MOS (180 of them dummies on one net) and 526 capacitors | build/extracted/ptat_trim_stage.spice |
 
-Note that Magic extracts every finger as a device of its own, so the extraction holds one transistor for each finger, against 58 devices in the schematic.
+Note that Magic extracts every finger as a device of its own, so the extraction holds one transistor for each finger, against 45 devices in the schematic.
+
+## Precharge device MK
+
+MK (hv PMOS, 1u/4u) is placed at the right end of the tail row, next to MT1, and shares the vdd n-well and ntap strip of that row. Its drain, source and gate are dropped to tracks under the row like those of every other device. The drain track runs left to the mirror bus, and the gate track to a new Metal4 bus, which carries the port label `kick`. The tail row now has five tracks instead of three, and the new bus moves every row 1 um to the right, so the cell grew from 601 um x 561 um to the size given above.
+
+The kick and mirror tracks run side by side along the tail row, and the extraction has 16.6 fF between the two nets (build/extracted/ptat_trim_stage.spice, written by `signoff extract signoff/rumtrimref_core.toml ptat_trim_stage`). LVS matched on the first extraction with MK.
 
 ## Simulation of the extraction
+
+Note that the figures in this section were taken on the extraction before MK was added. They have not been rerun on the present layout, because the benches take too long with every finger extracted.
 
 The models configuration gives ptat_trim_stage its layout, so every bench of the reference now simulates this extraction. The figures below are at tt. The schematic column is the schematic without its estimated wire loads.
 
