@@ -33,11 +33,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 MERGED := $(BUILD)/merged/ptat_trim_stage.spice
 merged: $(MERGED)
 
-$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/extract_merged.tcl
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/extract_merged.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && CELL=$* GDS=$(abspath $<) SCHEMATIC=$(abspath $(BUILD)/xschem/$*.spice) NETLIST=$(notdir $@) \
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  $(abspath layout/extract_merged.tcl) </dev/null > $*.log 2>&1
+	  $(abspath scripts/extract_merged.tcl) </dev/null > $*.log 2>&1
 	@grep -q '^\.subckt $* vdd' $@ || { echo "merged extraction of $* has no subcircuit with ports, see $(dir $@)$*.log"; exit 1; }
 
 clean:

@@ -177,7 +177,7 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        the trim bench on that extraction ran past its 20 minute limit at tt while the
        stability bench took 12.5 minutes against 17 s on the schematic.
      - Blocks every bench on the extracted core
-     - The project's own extraction of ptat_trim_stage (layout/extract_merged.tcl) merges
+     - The project's own extraction of ptat_trim_stage (scripts/extract_merged.tcl) merges
        parallel fingers of equal length into one instance with M and keeps every coupling
        capacitance. signoff holds it to an LVS match and to at least half of Magic's
        capacitance.
