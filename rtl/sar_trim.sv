@@ -26,6 +26,7 @@ module sar_trim (
   state_t     state;
   logic [1:0] enable_sync;
   logic       settled;
+  logic [1:0] settle_count;
   logic [4:0] bit_mask;
   logic       clock_gate;
 
@@ -42,6 +43,7 @@ module sar_trim (
       code         <= 5'd0;
       bit_mask     <= 5'd0;
       settled <= 1'b0;
+      settle_count <= 2'd0;
       half         <= 1'b0;
       done         <= 1'b0;
       cmp_en       <= 1'b0;
@@ -57,13 +59,19 @@ module sar_trim (
           code         <= 5'b10000;
           bit_mask     <= 5'b10000;
           settled <= 1'b0;
+          settle_count <= 2'd0;
           half         <= 1'b1;
           cmp_en       <= 1'b1;
         end
 
+        // Wait three clocks: one for the comparator tail to charge, one for the input
+        // switch to close and one for the strobe after it, which is discarded
         SETTLE: begin
-          settled <= 1'b1;
-          if (settled) state <= SEARCH;
+          settle_count <= settle_count + 2'd1;
+          if (settle_count == 2'd2) begin
+            state   <= SEARCH;
+            settled <= 1'b1;
+          end
         end
 
         // Give VREF a clock and a half to settle on each trial code, because half a
@@ -94,7 +102,7 @@ module sar_trim (
   // about 10 us to charge at slow_cold and kicked VREF by 18% when the input closed sooner.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) clock_gate <= 1'b0;
-    else clock_gate <= cmp_en && (settled || state == SEARCH);
+    else clock_gate <= cmp_en && (settle_count != 2'd0 || state == SEARCH);
   end
 
   assign cmp_clk = clk & clock_gate;
