@@ -176,9 +176,9 @@ The start-up peaks are missed at ss_cold_bcs. With slow cold MOS and best-case p
 | ss_cold_bcs, 3.6 V | startup | vref_peak_pct (code 0, code 31) | 112.23, 110.58 % | <= 110 % | C8 |
 | ss_cold_bcs, 3.6 V | startup | brownout_peak_pct (code 0, code 31) | 113.34, 111.04 % | <= 110 % | C8 |
 
-The vztc bench stops at ss_cold_bcs and 2.2 V. The temperature sweep finds no operating point (gmin and source stepping fail, then the transient operating point reports "timestep too small"), and at -38 C ngspice names the junction HBT (xjp.xq1). The same bench runs at slow_cold and 2.2 V, so the best-case HBT with slow cold MOS is the trigger. The log is in `build/crossings/vztc/spec/vztc/ss_cold_bcs_vdd_2.2/run.log` (C3).
+The vztc bench stops at ss_cold_bcs and 2.2 V. The temperature sweep finds no operating point (gmin and source stepping fail, then the transient operating point reports "timestep too small"), and at -38 C ngspice names the junction HBT (xjp.xq1). The same bench runs at slow_cold and 2.2 V, so the best-case passives and HBT are what make it fail. The log is in `build/crossings/vztc/spec/vztc/ss_cold_bcs_vdd_2.2/run.log` (C3).
 
-The isq_bias operating point returns the zero-current state at slow_cold and 2.2 V (a CI corner), at ss_cold_bcs and 2.2 V, and at fast_cold and 3.6 V. The bench prints a unit current of about 1e-7 nA there, against 69 to 76 nA after the 10 us ramp, so op_vs_tran_pct is -100 %. The 10 us ramp settles at every corner, and the 1 ms ramp of benches/blocks/isq_bias_slowramp.sp starts the loop at 1.01 to 1.27 V of supply at every corner and both supplies (C12), so the running state is reached on a real ramp. No row reads the operating-point figure, but a whole-chip operating point taken without a ramp can land in the same state at these corners. Note that the design note "isq_bias start-up" (section "DC start-up") records the operating point in the running state at slow_cold, so this has changed since that note was written.
+The isq_bias operating point returns the zero-current state at slow_cold and 2.2 V (a CI corner), at ss_cold_bcs and 2.2 V, and at fast_cold and 3.6 V. The bench prints a unit current of about 1e-7 nA there, against 69 to 76 nA after the 10 us ramp, so op_vs_tran_pct is -100 %. The 10 us ramp settles at every corner, and the 1 ms ramp of benches/blocks/isq_bias_slowramp.sp starts the loop at 1.01 to 1.27 V of supply at every corner and both supplies (C12). The startup bench steps its operating point down from 125 C because a cold operating point found from scratch can land on a false state, and that stepped point is in the running state at the same three points (VREF 492 to 500 mV at code 0, C8 and C10). The zero-current state was therefore seen only in the isq_bias bench, whose operating point is found from scratch and all three points are at -40 C. No row reads this figure. Note that the design note "isq_bias start-up" (section "DC start-up") records the operating point in the running state at slow_cold, which this run at slow_cold and 2.2 V does not reproduce.
 
 ## Not run
 
