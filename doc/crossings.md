@@ -36,7 +36,9 @@ Every figure below comes from commit 01798eb, built with `make all`. To repeat a
 | C11 | `signoff sim -j 3 --out build/crossings/stability_extra doc/crossings/crossings.toml stability --corner slow_hot,fast_cold --at vdd=2.2,3.6` |
 | C12 | `signoff sim -j 3 --out build/crossings/isq_bias_slowramp doc/crossings/crossings.toml isq_bias_slowramp --at vdd=2.2,3.6` |
 
-C1 to C6 and C12 run all six corners. `-j 3` keeps three ngspice runs going at once, each on one thread.
+C1 to C6 and C12 run all six corners.
+
+To check that this configuration simulates what CI does, the CI configuration was run as well (`signoff sim -j 1 --out build/crossings/ci_check signoff/rumtrimref.toml startup --corner slow_cold`). It gives the same startup figures at slow_cold, at 2.2 V and at 3.6 V, to every printed digit. Note that the startup rows are already run at both supplies in CI, so the startup figures at slow_cold and 3.6 V and at fast_hot and 2.2 V are not new. `-j 3` keeps three ngspice runs going at once, each on one thread.
 
 Note that three benches ignore part of the corner. vztc sweeps the temperature from -40 to 125 C and trim_stage steps it to 27 and 125 C, so their slow_hot and fast_cold figures equal those of slow_cold and fast_hot. line sweeps VDD from 3.6 to 2.2 V itself, so it runs once per corner.
 
