@@ -27,8 +27,8 @@ OUTPUT_UNITS = 4
 PULLUP_STACK = 3
 PULLUP_L = "200u"
 JUNCTION_UNITS = 10
-DIVIDER_W = "9u"
-DIVIDER_L = "17u"
+DIVIDER_TOP = ("30u", "8.5u")
+DIVIDER_BOTTOM = ("144u", "8.5u")
 
 # Unit leg of the bias convention
 UNIT_W = 2
@@ -235,11 +235,16 @@ def ctat_junction():
 def vdiv():
     sheet = Sheet()
     sheet.ports(["vin", "vout", "vss"])
-    sheet.mos("sg13_lv_pmos", 0, -200, "MPT", DIVIDER_W, DIVIDER_L, {"d": "vout", "g": "vout", "s": "vin", "b": "vin"},
+    sheet.mos("sg13_lv_pmos", 0, -200, "MPT", DIVIDER_TOP[0], DIVIDER_TOP[1],
+              {"d": "vout", "g": "vout", "s": "vin", "b": "vin"},
               "lv device: the divider sees under 0.9 V; hv devices pass only pA at this VSG")
-    sheet.text(60, -180, "153 um2 for matching; S sets about 2 nA at slow_cold, -40 C and under 5 % of the junction current at fast_hot")
-    sheet.mos("sg13_lv_pmos", 0, 0, "MPB", DIVIDER_W, DIVIDER_L, {"d": "vss", "g": "vss", "s": "vout", "b": "vin"},
-              "same size as MPT; shares its n-well on vin")
+    sheet.text(60, -180, "153 um2 for matching, as the divider's offset scales onto VREF")
+    sheet.mos("sg13_lv_pmos", 0, 0, "MPB", DIVIDER_BOTTOM[0], DIVIDER_BOTTOM[1],
+              {"d": "vss", "g": "vss", "s": "vout", "b": "vin"},
+              "8 x MPT, shares its n-well on vin")
+    sheet.text(60, 20, "The wide MPB runs in weak inversion with MPT near moderate inversion. "
+               "This raises the zero-TC voltage of the divider from 0.558 to 0.639 V at tt")
+    sheet.text(60, 40, "Divider current about 0.7 nA at ss and -40 C, so vdiv is the slowest node at cold start")
     sheet.wire_load(400, 0, "CW1", "vout")
     sheet.write("vdiv")
     symbol("vdiv", ["vin", "vout", "vss"], ["vout"])
