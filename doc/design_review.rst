@@ -22,7 +22,8 @@ the leaf cells and the whole reference. No limit of the specification was eased 
      - Blocks search and drift
      - The trim target is the measured zero-TC voltage, kept once in netlist/target.spice and
        read by every bench. The divider became the PMOS form of R1, which raises the target,
-       and the target is the zero-TC voltage of the whole reference (0.5154 V at tt).
+       and the target is the zero-TC voltage of the whole reference (0.5792 V at tt, with
+       the lower divider device 4.8 times wider than the upper one).
        The remaining gap to 0.7 V is listed as unmet.
      - vztc block bench; pending row for the nominal value
    * - F2

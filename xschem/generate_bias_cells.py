@@ -238,13 +238,13 @@ def vdiv():
     sheet.mos("sg13_lv_pmos", 0, -200, "MPT", DIVIDER_TOP[0], DIVIDER_TOP[1],
               {"d": "vout", "g": "vout", "s": "vin", "b": "vin"},
               "lv device: the divider sees under 0.9 V; hv devices pass only pA at this VSG")
-    sheet.text(60, -180, "153 um2 for matching, as the divider's offset scales onto VREF")
+    sheet.text(60, -180, "255 um2 for matching, as the divider's offset scales onto VREF")
     sheet.mos("sg13_lv_pmos", 0, 0, "MPB", DIVIDER_BOTTOM[0], DIVIDER_BOTTOM[1],
               {"d": "vss", "g": "vss", "s": "vout", "b": "vin"},
-              "8 x MPT, shares its n-well on vin")
+              "4.8 x MPT, shares its n-well on vin")
     sheet.text(60, 20, "The wide MPB runs in weak inversion with MPT near moderate inversion. "
-               "This raises the zero-TC voltage of the divider from 0.558 to 0.639 V at tt")
-    sheet.text(60, 40, "Divider current about 0.7 nA at ss and -40 C, so vdiv is the slowest node at cold start")
+               "This raises the zero-TC voltage of junction and divider from 0.558 to 0.627 V at tt")
+    sheet.text(60, 40, "Divider current 0.5 nA at ss and -40 C, so vdiv is the slowest node at a cold start")
     sheet.wire_load(400, 0, "CW1", "vout")
     sheet.write("vdiv")
     symbol("vdiv", ["vin", "vout", "vss"], ["vout"])

@@ -8,7 +8,7 @@ rumtrimref is a trimmed sub-bandgap voltage reference for the buck and LDO loops
 VDD ──┬────────────┬───────────────┬───────────────┬──────────────────────┐
       │            │               │               │                      │
   isq_bias ─pbias,pcas─► ctat_junction ─vbe─► vdiv ─vdiv─► ptat_stage x3 ─v3─► ptat_trim_stage ──► VREF
-  (ISQ source,           (npn13G2 diode,     (2 lv PMOS,   (K2 = 10/6,        (5-bit K2 array,
+  (ISQ source,           (npn13G2 diode,     (2 lv PMOS,   (K2 = 11/6,        (5-bit K2 array,
    start-up)              1 uA)               one n-well)   2 pF MIM each)     half-step segment)
                                                                                      │
 VTRIM (tester, 1 kohm) ────────────────────────────────────────────────► trim_comparator ──CMP_OUT──► sar_trim (DVDD)
@@ -20,6 +20,8 @@ The leaf cells are xschem schematics in `xschem/`, typed out by the generator sc
 ## Results
 
 Every figure below comes from the schematic, with estimated wire loads, from one run of `signoff run signoff/rumtrimref.toml` (the CI run). The layout is not drawn yet, so no figure comes from an extracted layout. The error-model rows come from the model, fitted at each corner from block benches of that run.
+
+The table was made before the divider was widened and the trim target moved to 0.5792 V. No CI run has been made since. The rows rerun on the present design, one bench at a time at each corner, are listed with their figures in the note on raising the zero-TC voltage.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -45,11 +47,15 @@ The project's own rows add the trim steps (monotonic, largest step 1.04 times th
 
 ## The nominal value
 
-The specification asks for about 0.7 V. This design does not reach it. The zero-TC voltage of a junction and a two-transistor divider is VBE_ext n/(n + 1) at most (the PMOS divider, adopted for this reason). The junction and divider alone give 0.5594 V at tt. The PTAT steps, whose pairs run near inversion level 2, are not pure PTAT and lower the zero-TC voltage of the whole reference further, to 0.5154 V (tt, schematic, zero_tc bench). That is the trim target, held once in `netlist/target.spice`. The gap to 0.7 V stays on the pending list as unmet.
+The specification asks for about 0.7 V. This design does not reach it. The zero-TC VREF of the whole reference is 0.5792 V at tt (schematic, `signoff sim signoff/rumtrimref.toml zero_tc --corner tt`). That is the trim target, held once in `netlist/target.spice`.
+
+Two parts set it. The junction and the two-transistor PMOS divider extrapolate to about 0.627 V at 0 K, because the lower divider device (MPB, 144u/8.5u) is 4.8 times wider than the upper one (MPT, 30u/8.5u) and runs in weak inversion. The four steps of the chain extrapolate below zero, because the tail current of isq_bias rises faster with temperature than the specific current of the hv PMOS pairs, so their inversion levels rise as the die heats.
+
+A flatter tail current, made by an lv NMOS beside MNO in isq_bias, reached 0.621 V and 0.689 V at tt. It failed the trim range and the drift rows, so it was not adopted. The three attempts and their figures are in the note on raising the zero-TC voltage (doc/notes). The gap to 0.7 V stays on the pending list as unmet.
 
 ## Trim procedure
 
-The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5154 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF, waits two clocks and then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 14 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
+The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5792 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF, waits two clocks and then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 14 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
 
 DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up limit of 100 us counts from the ramp. While DVDD is absent the trim array sits at midscale and VREF stays inside the trim range.
 

@@ -15,3 +15,5 @@ The unit count is chosen from the measured slope, not from the step. The slope c
 ## Later sizing
 
 With the real isq_bias, whose current tracks the specific current, the steps became closer to PTAT and steeper: 332 uV/K a stage at K2 = 3.5. The unit count was then set on the whole reference rather than on this bench, by the zero_tc bench at tt: K2 = 10/6 in the three ptat_stage cells and 7/4 fingers a unit in the trim stage put the zero-TC setting at code 18.3. This bench, with its fixed 100 nA bias, now reads about 89 to 105 uV/K, which is no longer the figure that sets the unit count.
+
+When the lower divider device was widened, the divider's slope steepened, and each ptat_stage got an eleventh diode unit (K2 = 11/6). The zero_tc bench at tt then puts the zero-TC setting at code 15.1.

@@ -15,3 +15,15 @@ The divider now uses sg13_lv_pmos, the design's one exception to hv devices. Its
 | fast_hot | 58.5 nA | 62.9 nA | 73.8 nA | 1.73 mV |
 
 The lower slope factor of the lv device moved VZTC from 0.6248 V to 0.5594 V at tt.
+
+## Wider lower device
+
+To raise the zero-TC voltage, MPT is now 30u/8.5u (255 um2) and MPB 144u/8.5u. MPB runs in weak inversion, and the junction and divider extrapolate to 0.627 V at 0 K instead of 0.558 V. These figures come from a temperature sweep of the junction and divider alone, from -40 to 125 C on the schematic, with the MOS corner set to tt, ss or ff and the HBT typical.
+
+| MOS corner | I_div at 27 C | I_div at -40 C | I_div at 125 C | Zero-TC voltage |
+|---|---|---|---|---|
+| tt | 12.3 nA | 3.9 nA | 59.0 nA | 0.627 V |
+| ss | 2.6 nA | 0.52 nA | 25.2 nA | 0.625 V |
+| ff | 59.7 nA | 31.3 nA | 161.6 nA | 0.628 V |
+
+The divider now takes up to 16 % of the junction current at 125 C, and the benches of the whole reference include that loading. The smaller current at cold slows vdiv, so the start-up bench at slow_cold settles in 61.0 us at 2.2 V, against at most 41.6 us before (schematic, `signoff sim signoff/rumtrimref.toml startup --corner slow_cold`). The first table belongs to the former 9u/17u devices.
