@@ -183,8 +183,8 @@ def temperature_expression(junction, divider, stage=None, extra_steps=0.0, offse
     vbe = (f"({junction.vg0:.9g} - ({junction.vg0:.9g} - {junction.vbe0:.9g}) * {kelvin} / {model.T0}"
            f" - ({junction.eta:.9g} - 1) * {thermal} * ln({kelvin} / {model.T0}))")
     dt = f"(temper - {model.T_NOMINAL})"
-    r0, r1, r2 = divider.coefficients
-    expression = f"({r0:.9g} + {r1:.9g} * {dt} + {r2:.9g} * {dt} * {dt}) * {vbe}"
+    ratio = " + ".join(" * ".join([f"{c:.9g}"] + [dt] * power) for power, c in enumerate(divider.coefficients))
+    expression = f"({ratio}) * {vbe}"
     if stage is not None and extra_steps:
         slope_factor = " + ".join(" * ".join([f"{c:.9g}"] + [dt] * power)
                                   for power, c in enumerate(stage.coefficients))

@@ -83,13 +83,13 @@ class JunctionFit:
 
 @dataclass(frozen=True)
 class RatioFit:
-    """r(T) = r0 + r1 (T - 27) + r2 (T - 27)^2"""
+    """r(T) = r0 + r1 (T - 27) + r2 (T - 27)^2 + r3 (T - 27)^3"""
 
     coefficients: tuple
     residual: float
 
     @classmethod
-    def fit(cls, temps_c, vin, vout, order=2):
+    def fit(cls, temps_c, vin, vout, order=3):
         temps, vin = clean_sweep(temps_c, vin, "divider input")
         _, vout = clean_sweep(temps_c, vout, "divider output")
         if np.any(vin <= 0):

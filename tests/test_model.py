@@ -59,10 +59,10 @@ def test_vbe_fit_ignores_sweep_order():
 
 def test_divider_ratio_fit():
     vin = synthetic_vbe(TEMPS)
-    ratio = 0.54 + 2e-5 * (TEMPS - 27) - 1e-8 * (TEMPS - 27) ** 2
+    ratio = 0.54 + 2e-5 * (TEMPS - 27) - 1e-8 * (TEMPS - 27) ** 2 + 3e-11 * (TEMPS - 27) ** 3
     fit = model.RatioFit.fit(TEMPS, vin, ratio * vin)
-    assert fit.coefficients == pytest.approx((0.54, 2e-5, -1e-8), rel=1e-6)
-    assert fit(np.array(80.0)) == pytest.approx(0.54 + 2e-5 * 53 - 1e-8 * 53 ** 2, rel=1e-9)
+    assert fit.coefficients == pytest.approx((0.54, 2e-5, -1e-8, 3e-11), rel=1e-6)
+    assert fit(np.array(80.0)) == pytest.approx(0.54 + 2e-5 * 53 - 1e-8 * 53 ** 2 + 3e-11 * 53 ** 3, rel=1e-9)
 
 
 def test_step_fit_returns_slope_factor():
