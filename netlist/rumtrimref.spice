@@ -8,7 +8,9 @@ xjunction VDD VSS pbias pcas vbe ctat_junction
 xdivider vbe vdiv VSS vdiv
 
 * PTAT chain, each loop closed at the top
-xstage1 VDD VSS pbias pcas vdiv v1 v1 kick ptat_stage
+* Stage 1 takes no mirror precharge: its common node would rise at the release and push the
+* divider output, which recovers on under a nanoampere at slow_cold.
+xstage1 VDD VSS pbias pcas vdiv v1 v1 VDD ptat_stage
 xstage2 VDD VSS pbias pcas v1 v2 v2 kick ptat_stage
 xstage3 VDD VSS pbias pcas v2 v3 v3 kick ptat_stage
 xstage4 VDD VSS DVDD pbias pcas v3 VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF kick ptat_trim_stage
