@@ -71,7 +71,7 @@ def symbol(path, ports, right):
 
 
 PAIR_W, PAIR_L = "30u", "13u"
-STAGE_UNITS = (10, 6)
+STAGE_UNITS = (11, 6)
 TRIM_FINGERS = (9, 5)
 TAIL_LEGS = 6
 UNIT_W, UNIT_L = "4u", "25u"

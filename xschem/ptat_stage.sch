@@ -85,41 +85,46 @@ C {lab_pin.sym} 820 600 0 0 {name=l57 lab=mirror}
 C {lab_pin.sym} 860 570 0 1 {name=l58 lab=mirror}
 C {lab_pin.sym} 860 630 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 860 600 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MD11 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 600 0 0 {name=l61 lab=mirror}
+C {lab_pin.sym} 1020 570 0 1 {name=l62 lab=mirror}
+C {lab_pin.sym} 1020 630 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1020 600 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 800 0 0 {name=MO1 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 800 0 0 {name=l61 lab=mirror}
-C {lab_pin.sym} -580 770 0 1 {name=l62 lab=vout}
-C {lab_pin.sym} -580 830 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} -580 800 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} -620 800 0 0 {name=l65 lab=mirror}
+C {lab_pin.sym} -580 770 0 1 {name=l66 lab=vout}
+C {lab_pin.sym} -580 830 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} -580 800 0 1 {name=l68 lab=vss}
 T {output: 6 units, 600 um2 for matching} -530 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -440 800 0 0 {name=MO2 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -460 800 0 0 {name=l65 lab=mirror}
-C {lab_pin.sym} -420 770 0 1 {name=l66 lab=vout}
-C {lab_pin.sym} -420 830 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} -420 800 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} -460 800 0 0 {name=l69 lab=mirror}
+C {lab_pin.sym} -420 770 0 1 {name=l70 lab=vout}
+C {lab_pin.sym} -420 830 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} -420 800 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -280 800 0 0 {name=MO3 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -300 800 0 0 {name=l69 lab=mirror}
-C {lab_pin.sym} -260 770 0 1 {name=l70 lab=vout}
-C {lab_pin.sym} -260 830 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} -260 800 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} -300 800 0 0 {name=l73 lab=mirror}
+C {lab_pin.sym} -260 770 0 1 {name=l74 lab=vout}
+C {lab_pin.sym} -260 830 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} -260 800 0 1 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 800 0 0 {name=MO4 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 800 0 0 {name=l73 lab=mirror}
-C {lab_pin.sym} -100 770 0 1 {name=l74 lab=vout}
-C {lab_pin.sym} -100 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} -100 800 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} -140 800 0 0 {name=l77 lab=mirror}
+C {lab_pin.sym} -100 770 0 1 {name=l78 lab=vout}
+C {lab_pin.sym} -100 830 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} -100 800 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 800 0 0 {name=MO5 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 800 0 0 {name=l77 lab=mirror}
-C {lab_pin.sym} 60 770 0 1 {name=l78 lab=vout}
-C {lab_pin.sym} 60 830 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 60 800 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l81 lab=mirror}
+C {lab_pin.sym} 60 770 0 1 {name=l82 lab=vout}
+C {lab_pin.sym} 60 830 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 60 800 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MO6 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l81 lab=mirror}
-C {lab_pin.sym} 220 770 0 1 {name=l82 lab=vout}
-C {lab_pin.sym} 220 830 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 220 800 0 1 {name=l84 lab=vss}
-T {K2 = 10/6: diode units under M11, output units under M12} -600 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 800 0 0 {name=l85 lab=mirror}
+C {lab_pin.sym} 220 770 0 1 {name=l86 lab=vout}
+C {lab_pin.sym} 220 830 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 220 800 0 1 {name=l88 lab=vss}
+T {K2 = 11/6: diode units under M11, output units under M12} -600 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 450 0 0 {name=CC1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 420 0 1 {name=l85 lab=vout}
-C {lab_pin.sym} 800 480 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 800 420 0 1 {name=l89 lab=vout}
+C {lab_pin.sym} 800 480 0 1 {name=l90 lab=vss}
 T {2 pF MIM: makes the output pole dominant, crossover near 200 kHz} 820 440 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
