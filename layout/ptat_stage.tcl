@@ -17,21 +17,24 @@ set unit_l 25
 set mim_side 36.5
 
 # Mirror rows, bottom up, D for a diode unit under M11 and O for an output unit under M12
-set mirror_rows {{D O D D} {O D D O} {O D D O} {D D O D}}
+# The short middle row is set half a pitch in, so its centre unit sits on the common centroid.
+set mirror_rows {{O D D O D D} {D O D O D} {D D O D D O}}
+set row_count [llength $mirror_rows]
+set row_units 6
 
 # Placement, which follows the sizes
 set unit_pitch [expr {$unit_l + 1.18}]
 set row_pitch [expr {$unit_w + 8}]
 set row_base 6
-set row_right [expr {5 * $unit_pitch + $unit_l + 0.68}]
-set block_top [expr {$row_base + 3 * $row_pitch + $unit_w + 5.3}]
+set row_right [expr {($row_units + 1) * $unit_pitch + $unit_l + 0.68}]
+set block_top [expr {$row_base + ($row_count - 1) * $row_pitch + $unit_w + 5.3}]
 set pair_width [expr {$pair_nf * ($pair_l + 0.38) + 1.54}]
-set pair_x [expr {($row_right - $pair_width) / 2.0}]
 set pair_y [expr {$block_top + 6.7}]
 set pair_top [expr {$pair_y + $pair_w + 1.24}]
 set tail_y [expr {$pair_top + 10.76}]
 set cascode_x [expr {$tail_nf * ($tail_l + 0.38) + 4.54}]
 set cascode_right [expr {$cascode_x + $cascode_nf * ($cascode_l + 0.38) + 1.54}]
+set pair_x [expr {($cascode_right - $pair_width) / 2.0}]
 set kick_x [expr {$cascode_right + 3}]
 set kick_right [expr {$kick_x + $kick_l + 0.38 + 1.54}]
 set mirror_spine -3
@@ -81,7 +84,7 @@ cellname rename (UNNAMED) ptat_stage_draw
 
 # NMOS mirror rows with a dummy at each end
 puts "ptat_stage: mirror rows"
-for {set row -1} {$row < 4} {incr row} {
+for {set row -1} {$row < $row_count} {incr row} {
     set y [expr {$row_base + $row * $row_pitch}]
     set top [expr {$y + $unit_w}]
     tap ptap 0 [expr {$top + 1.3}] $row_right [expr {$top + 2.3}]
@@ -93,12 +96,13 @@ for {set row -1} {$row < 4} {incr row} {
         via3 $vout_spine [expr {$top + 3.35}]
     }
 }
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < $row_count} {incr row} {
     set y [expr {$row_base + $row * $row_pitch}]
     set top [expr {$y + $unit_w}]
     set kinds [concat X [lindex $mirror_rows $row] X]
-    for {set slot 0} {$slot < 6} {incr slot} {
-        set x [expr {$slot * $unit_pitch}]
+    set offset [expr {($row_units + 2 - [llength $kinds]) / 2.0}]
+    for {set slot 0} {$slot < [llength $kinds]} {incr slot} {
+        set x [expr {($slot + $offset) * $unit_pitch}]
         set kind [lindex $kinds $slot]
         place sg13_hv_nmos xn${row}_$slot $x $y w $unit_w l $unit_l nf 1 topc 0 botc 1 guard 0
         set drain_x [expr {$x + 0.15}]
@@ -119,8 +123,12 @@ for {set row 0} {$row < 4} {incr row} {
     }
 
     # join the gates and drop them to the mirror track below
-    rect metal2 [expr {$unit_pitch + 0.45}] [expr {$y - 0.6}] [expr {4 * $unit_pitch + $unit_l + 0.23}] [expr {$y + 0.1}]
-    set drop_x [expr {$unit_pitch + $unit_l / 2.0 + 0.34}]
+    set first_x [expr {($offset + 1) * $unit_pitch}]
+    set last_x [expr {($offset + [llength $kinds] - 2) * $unit_pitch}]
+    rect metal2 [expr {$first_x + 0.45}] [expr {$y - 0.6}] [expr {$last_x + $unit_l + 0.23}] [expr {$y + 0.1}]
+
+    # Drop a quarter unit in, because at mid-unit the drop of the shifted row meets a drain below.
+    set drop_x [expr {$first_x + $unit_l / 4.0 + 0.34}]
     set drop_y [expr {$top - $row_pitch + 4.95}]
     rect metal2 [expr {$drop_x - 0.35}] [expr {$drop_y - 0.35}] [expr {$drop_x + 0.35}] [expr {$y + 0.1}]
     via2 $drop_x $drop_y
