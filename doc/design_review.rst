@@ -183,3 +183,65 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        capacitance. signoff holds it to an LVS match and to at least half of Magic's
        capacitance.
      - lvs and pex of ptat_trim_stage in both configurations
+
+Review of the raised zero-TC voltage
+------------------------------------
+
+The wider divider and the eleventh diode unit of each ptat_stage mirror (doc/notes on the
+zero-TC attempts) changed the architecture, so they were reviewed again by a reviewer who had no
+part in them and got only the specification, the design plan and the change. The reviewer worked
+the cases by hand and with sweeps of the divider alone on the kit's models, not with the project's
+benches. The change was adopted with every row met on the benches, and the findings below stay
+open where the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Z1
+     - At ss and 125 C the n-well leakage of the wide MPB and of MPT is about 11 nA of the
+       21 nA drawn from vbe, and 3.6 nA of it flows into vout. It lifts vout by 5.5 mV at
+       125 C (2.0 mV at tt, 0.8 mV at ff) and under 0.01 mV at 27 C, so the trim cannot
+       remove it. The kit does not vary junction leakage across corners or in mismatch, and
+       twice the modelled leakage would add about 4.3 mV, some 45 ppm/C.
+     - Risks drift at slow_cold and in the trim yield
+     - Open. Narrower divider devices at the same W/L cut the leakage in proportion to W; the
+       zero-TC, trim and drift runs must then be repeated.
+     - drift rows at every corner (met); pending row divider_leakage
+   * - Z2
+     - The divider now carries about 0.5 nA at ss and -40 C, against the plan's floor of 5 nA.
+       From 0 V, vout would need about 94 us after vbe is up to settle within 1%, with a time
+       constant near 41 us. The start-up bench settles at 71 us on the extracted core
+       (slow_cold, 3.6 V) because coupling from the first pair's source and well precharges
+       vout, a mechanism that was not designed for this.
+     - Risks the start-up row at slow_cold
+     - Open. The first stage takes no mirror precharge, since its release pushed vout by
+       83 mV. A designed precharge of vout, or 5 nA restored, is still needed.
+     - startup bench at slow_cold (met at 71 us); pending row divider_startup
+   * - Z3
+     - VTRIM and VREF moved up by 64 mV, but the comparator benches were not rerun, and the
+       20-sample search at slow_cold reached +0.49% against +-0.6%.
+     - Risks the search rows
+     - The comparator bench decides at common modes of 0.5 V and 0.65 V, around the new
+       0.58 V. Rerun at every corner: no wrong decision at 0.3 mV and above, off current 0.05
+       to 1.67 nA. The mismatch search runs at tt in CI.
+     - comparator bench (comparator_decisions row); search_mismatch row
+   * - Z4
+     - The cubic fit of the divider ratio in the error model follows the junction leakage of
+       Z1, which grows about 4000 times from 27 C to 125 C, and leaves 0.52 to 0.71 mV of
+       residue at the two ends that set the box, most of the 1 mV agreement at slow_cold.
+     - Minor
+     - Open. A quadratic plus an Arrhenius term, or a fit from the measured bulk currents.
+     - model_agreement row
+   * - Z5
+     - Records: MPT runs at an inversion coefficient of about 0.007 at tt, not near moderate
+       inversion as the divider's schematic text said, and its drain keeps 60 mV rather than
+       100 mV above saturation at fast_hot (about 0.1 mV of effect).
+     - Minor
+     - The schematic text was corrected. The margin is listed.
+     - pending row divider_margin

@@ -268,7 +268,7 @@ def vdiv():
     sheet.mos("sg13_lv_pmos", 0, 0, "MPB", DIVIDER_BOTTOM[0], DIVIDER_BOTTOM[1],
               {"d": "vss", "g": "vss", "s": "vout", "b": "vin"},
               "4.8 x MPT, shares its n-well on vin")
-    sheet.text(60, 20, "The wide MPB runs in weak inversion with MPT near moderate inversion. "
+    sheet.text(60, 20, "Both run in weak inversion, MPT at an inversion level near 0.007 at tt and MPB lower. "
                "This raises the zero-TC voltage of junction and divider from 0.558 to 0.627 V at tt")
     sheet.text(60, 40, "Divider current 0.5 nA at ss and -40 C, so vdiv is the slowest node at a cold start")
     sheet.wire_load(400, 0, "CW1", "vout")
