@@ -72,7 +72,22 @@ make test
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every row not yet met and every part of the specification not yet built, each with its reason. The layout, its configuration of kind analog and the extracted drift are among them, so the drift row is met on the schematic only.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `signoff/pending` lists every row not yet met and every part of the specification not yet built, each with its reason.
+
+Two configurations are signed off. `signoff/rumtrimref.toml` (kind models) holds every row of the whole reference and simulates both drawn cells from their extraction. `signoff/rumtrimref_core.toml` (kind analog) holds the drawn core to zero DRC errors and an LVS match, and to its own rows on the stage loops and the trim steps, on the extraction.
+
+The specification also asks for a script of the project's own that measures LU.b and the wide-line spacing rules. signoff's DRC runs the kit's main and maximal KLayout decks on each drawn cell, and these check both rules. The project writes no check that signoff makes, so no such script was written, and the pending list says so.
+
+## Layout
+
+ptat_stage and ptat_trim_stage are drawn in Magic with the kit's device generators, each by a short script (`layout/ptat_stage.tcl`, `layout/ptat_trim_stage.tcl`, built by `make layout` into `build/layout/`). `make layout-png` draws the pictures in `doc/`.
+
+| Cell | Area (LVS figure) | Matching |
+|---|---|---|
+| ptat_stage | 20766 um2 | M11 and M12 interdigitated in one n-well on the common source, with dummies; 11 diode and 6 output mirror units point-symmetric in three rows, with dummies; the 2 pF MIM beside the stage |
+| ptat_trim_stage | 339040 um2 | the same pair; 89 mirror rows, every binary and half segment split symmetrically about the centre row among the fixed units, with dummies |
+
+Magic extracts each of the trim array's 1,532 mirror fingers and their switches as devices of their own, 3,273 MOS in all, which took the benches of the whole reference past their time limits. `scripts/extract_merged.tcl` (run by `make merged`) extracts the trim stage again with parallel fingers of equal length merged into one instance with M and every coupling capacitance kept, and both configurations simulate that netlist. signoff holds it to an LVS match against the schematic and to at least half of Magic's capacitance.
 
 ## Layout of the repository
 
@@ -84,6 +99,8 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | `benches/` | the benches that signoff runs, and block benches in `benches/blocks/` |
 | `rumtrim/` | measurement, simulation and error-model code |
 | `flow/` | the stock OpenROAD flow for the SAR and its timing script |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic scripts of the drawn cells |
+| `scripts/` | set-up, the merged extraction and the layout pictures |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the corner crossings, the notes on design failures and the layout pictures |

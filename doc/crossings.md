@@ -192,3 +192,16 @@ The crossings cover only the shortest bench of each block and the start-up, line
 - A typical crossing (tt MOS with passives at an extreme, or tt at 2.2 V and 3.6 V).
 
 vztc gave no figures at ss_cold_bcs and 2.2 V, as described above. No bench took longer than 10 minutes at one corner, so nothing was skipped for time.
+
+## Start-up rerun on the present design
+
+The start-up misses at ss_cold_bcs were found before three later changes: the wider divider that raised the zero-TC voltage, the first stage left without mirror precharge, and the drawn trim stage. The start-up bench was run again at the two crossings of transistors against passives, with the trim stage simulated from its merged extraction as in CI (run C13, commit 6c9cbd9, `signoff sim -j 2 --out build/crossings/startup_now doc/crossings/crossings.toml startup --corner ss_cold_bcs,ff_hot_wcs --at vdd=2.2,3.6`). Every figure now meets its limit.
+
+| Corner | VDD | settle_us | vref_peak_pct | brownout_peak_pct |
+|---|---|---|---|---|
+| ss_cold_bcs | 2.2 V | 73.8 | 101.6 | 103.2 |
+| ss_cold_bcs | 3.6 V | 68.9 | 100.8 | 103.1 |
+| ff_hot_wcs | 2.2 V | 35.9 | 105.8 | 103.8 |
+| ff_hot_wcs | 3.6 V | 46.0 | 101.9 | 102.7 |
+
+The other benches of this page were not rerun on the present design.
