@@ -17,7 +17,7 @@ In slow_hot and fast_cold the passives follow the MOS corner, as in the CI corne
 
 ## Running the crossings
 
-The corners and benches are in `doc/crossings/crossings.toml`, a configuration of kind models. It is kept out of `signoff/` because CI runs every configuration there. Its `[library]`, `[[cell]]` and `[spice]` entries are those of the CI configuration, so every cell is simulated from its schematic except ptat_stage, which is simulated from its Magic extraction of `build/layout/ptat_stage.gds`. The benches point at the project's own decks and scripts. The configuration has no `[[spec]]` rows and does not include the locked limits, and `signoff sim` did not ask for them.
+The corners and benches are in `doc/crossings/crossings.toml`, a configuration of kind models. It is kept out of `signoff/` because CI runs every configuration there. Its `[library]`, `[[cell]]` and `[spice]` entries are those of the CI configuration, so every cell is simulated from its schematic except the drawn ones. At commit 01798eb only ptat_stage was drawn and came from its Magic extraction; the configuration now also lists ptat_trim_stage with its merged extraction, which the rerun at the end of this page used. The benches point at the project's own decks and scripts. The configuration has no `[[spec]]` rows and does not include the locked limits, and `signoff sim` did not ask for them.
 
 Every figure below comes from commit 01798eb, built with `make all`. To repeat a run, you build the same way and give its command from the project root:
 
