@@ -27,6 +27,10 @@ The pull-downs of the start-up branch are unchanged, so the bias starts as befor
 
 The rows of the MK and kick runs come from `signoff sim signoff/rumtrimref.toml startup --corner CORNER --schematic` on the schematic, codes 0 and 31. The rows startup_peak and brownout_peak hold the peak at 110% of final at every corner.
 
+## First stage
+
+The wider divider that raised the zero-TC voltage carries about 0.5 nA at slow_cold. With the first stage precharged, its common node rose by some 0.4 V at the release and pushed the divider output from 0.459 V to 0.542 V through the first pair's gate and well, and VREF peaked at 108.3 to 108.5% at slow_cold (schematic). The top level therefore ties the kick input of the first stage to VDD, so that stage starts while the divider output is still forming. The peaks at slow_cold fell to 100.0 to 100.01% on the schematic, and the stages after it keep their precharge.
+
 ## Open case
 
-A dip to 0.8 V is not covered. At fast_hot the bias keeps running at 0.8 V, so kick follows VDD down instead of being reset, and the stages recover while VDD passes 1.2 to 1.5 V, below the supply range. VREF then peaks at 126.1 to 128.3% of final (`signoff sim signoff/rumtrimref.toml startup --corner fast_hot --schematic --at dip_level=0.8`, schematic). It stays in signoff/pending.
+A dip to 0.8 V is not covered. At fast_hot the bias keeps running at 0.8 V, so kick follows VDD down instead of being reset, and the stages recover while VDD passes 1.2 to 1.5 V, below the supply range. Before the divider change VREF then peaked at 126.1 to 128.3% of final (`signoff sim signoff/rumtrimref.toml startup --corner fast_hot --schematic --at dip_level=0.8`, schematic). On the present design, with the first stage left without precharge and the core extracted, it peaks at 111.0% at 2.2 V and 103.2% at 3.6 V (the same command without --schematic). It stays in signoff/pending.
