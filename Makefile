@@ -38,6 +38,9 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/e
 	cd $(dir $@) && CELL=$* GDS=$(abspath $<) SCHEMATIC=$(abspath $(BUILD)/xschem/$*.spice) NETLIST=$(notdir $@) \
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  $(abspath scripts/extract_merged.tcl) </dev/null > $*.log 2>&1
+	@# Rename Magic's generated nets (a_X_Y#), because no node set can name a '#' and the
+	@# mismatch operating points of the model bench then fell back to gmin stepping
+	sed -i 's/#/_n/g' $@
 	@grep -q '^\.subckt $* vdd' $@ || { echo "merged extraction of $* has no subcircuit with ports, see $(dir $@)$*.log"; exit 1; }
 
 clean:

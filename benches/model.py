@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Error model bench"""
 
+import concurrent.futures
+import dataclasses
 import math
 import re
 import sys
@@ -40,6 +42,10 @@ STEPS = {"delvto": 1e-3, "factuo": 1e-2, "area": 1e-2}
 # Leave out the comparator. Its inputs are gates and it is powered down while VREF is measured,
 # and a sweep of all its devices at tt moved VREF by less than 1 uV.
 SKIPPED_CELLS = ("trim_comparator",)
+JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
+
+# Take ln(K1 K2) from the schematics, because an extracted cell loses its device and net names
+SCHEMATICS = Path(__file__).resolve().parent.parent / "build" / "xschem"
 
 
 # Netlist reading
@@ -62,6 +68,13 @@ def read_subcircuits(path):
             parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             current[keyword] = (positional[:-1], positional[-1], parameters)
     return cells
+
+
+def schematic_cell(name):
+    path = SCHEMATICS / f"{name}.spice"
+    if not path.is_file():
+        raise BenchSetupError(f"{path} is not built (make netlists)")
+    return read_subcircuits(path)[name]
 
 
 def size_um(value):
@@ -91,8 +104,9 @@ def kit_mismatch():
     return terms, float(match.group(1))
 
 
-def mos_sigmas(terms, width_um, length_um):
+def mos_sigmas(terms, width_um, length_um, multiplier=1.0):
     """Sigma of the threshold in V, and of the current factor from mobility, width and length."""
+    width_um *= multiplier
     area = width_um * length_um
     threshold = terms["delvto"] / math.sqrt(area)
     factor = math.sqrt(terms["factuo"] ** 2 / area + (terms["dw"] / (width_um * 1e-6)) ** 2
@@ -234,20 +248,41 @@ def reference_lines(corner, code=model.MIDSCALE):
 
 
 def mismatch_parameters(cells, top):
-    """(group, alter path, term, sigma) of every mismatch parameter of the reference."""
+    """(group, alter path, term, sigma) of every mismatch parameter of the reference.
+
+    Devices of one cell with the same nodes, model and size are parallel units of one device.
+    Each has the same sensitivity, so one of them stands for all, with its sigma scaled by the
+    square root of their count. This keeps the extracted core, which lists every unit and
+    merged finger group, within the bench's time.
+    """
     terms, area_sigma = kit_mismatch()
     found = []
     for instance, (_, cell_name, _) in top.items():
         if cell_name in SKIPPED_CELLS:
             continue
-        for name, (_, kind, parameters) in cells[cell_name].items():
-            base = f"xreference.{instance}.{name}"
+
+        # Group parallel units, skip dummies whose terminals share one net
+        groups = {}
+        for name, (nodes, kind, parameters) in cells[cell_name].items():
+            if kind in terms and len(set(nodes)) == 1:
+                continue
+            sizes = {key: value for key, value in parameters.items() if key not in JUNCTION_PARAMETERS}
+            key = (tuple(nodes), kind, tuple(sorted(sizes.items())))
+            groups.setdefault(key, []).append(name)
+
+        for (_, kind, parameters), names in groups.items():
+            parameters = dict(parameters)
+            base = f"xreference.{instance}.{names[0]}"
+            count = math.sqrt(len(names))
             if kind in terms:
-                threshold, factor = mos_sigmas(terms[kind], size_um(parameters["w"]), size_um(parameters["l"]))
-                found.append((instance, f"@n.{base}.n{kind}[delvto]", "delvto", threshold))
-                found.append((instance, f"@n.{base}.n{kind}[factuo]", "factuo", factor))
+                threshold, factor = mos_sigmas(terms[kind], size_um(parameters["w"]), size_um(parameters["l"]),
+                                               float(parameters.get("m", "1")))
+                found.append((instance, f"@n.{base}.n{kind}[delvto]", "delvto", threshold * count))
+                found.append((instance, f"@n.{base}.n{kind}[factuo]", "factuo", factor * count))
             elif kind == "npn13g2":
-                found.append((f"{instance}.{name}", f"@q.{base}.q{kind}[area]", "area", area_sigma))
+                for name in names:
+                    found.append((f"{instance}.{name}", f"@q.xreference.{instance}.{name}.q{kind}[area]", "area",
+                                  area_sigma))
             elif kind.startswith("sg13_"):
                 raise spice.SimulationError(f"{base}: no mismatch parameters for model {kind}")
     return found
@@ -289,31 +324,40 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
 
 def measure_sources(corner, parameters, sweep_temps, sweep_vref):
     """Mismatch sources of the whole reference at midscale, with sensitivities at -40, 27 and 125 C."""
-    slopes = {}
-    for temperature in SENSITIVITY_TEMPERATURES:
-        # Allow one transient fallback, which the first operating point from the node sets may need when
-        # cold. The later points start from a solved state. Check the first two against the downward
-        # sweep to rule out a false state.
-        swept = float(np.interp(temperature, sweep_temps, sweep_vref))
-        nodesets, vref = nodeset_lines(corner, temperature)
-        name = f"mismatch_{temperature:g}"
-        log = spice.run(sensitivity_deck(corner, temperature, nodesets, parameters), corner.workdir, name)
-        if len(re.findall(r"transient op started", log, re.IGNORECASE)) > 1:
-            raise spice.SimulationError(f"{name}: an altered operating point needed the transient fallback")
-        labels = ["settled", "nominal"] + [f"{label}_{k}" for k in range(len(parameters))
-                                           for label in ("plus", "minus")]
-        values = spice.figures(log, labels)
-        for label, found in (("plain operating point", vref), ("first run with node sets", values["settled"]),
-                             ("second run with node sets", values["nominal"])):
-            if abs(found - swept) > NODESET_TOLERANCE:
-                raise spice.SimulationError(f"{name}: VREF {found:.6f} V from the {label}, "
-                                            f"{swept:.6f} V in the temperature sweep")
-        plus = [values[f"plus_{k}"] for k in range(len(parameters))]
-        minus = [values[f"minus_{k}"] for k in range(len(parameters))]
-        steps = np.array([STEPS[term] for _, _, term, _ in parameters])
-        slopes[temperature] = model.central_difference(plus, minus, steps)
+    # Run the three temperatures side by side, each in a folder of its own
+    with concurrent.futures.ThreadPoolExecutor(len(SENSITIVITY_TEMPERATURES)) as pool:
+        runs = {temperature: pool.submit(sensitivities, corner, parameters, sweep_temps, sweep_vref, temperature)
+                for temperature in SENSITIVITY_TEMPERATURES}
+        slopes = {temperature: run.result() for temperature, run in runs.items()}
     return [model.MismatchSource(path, group, sigma, slopes[model.T_LOW][k], slopes[NOMINAL][k], slopes[HOT][k])
             for k, (group, path, term, sigma) in enumerate(parameters)]
+
+
+def sensitivities(corner, parameters, sweep_temps, sweep_vref, temperature):
+    """Slopes of VREF against every mismatch parameter at one temperature."""
+    corner = dataclasses.replace(corner, workdir=corner.workdir / f"mismatch_{temperature:g}")
+
+    # Allow one transient fallback, which the first operating point from the node sets may need when
+    # cold. The later points start from a solved state. Check the first two against the downward
+    # sweep to rule out a false state.
+    swept = float(np.interp(temperature, sweep_temps, sweep_vref))
+    nodesets, vref = nodeset_lines(corner, temperature)
+    name = f"mismatch_{temperature:g}"
+    log = spice.run(sensitivity_deck(corner, temperature, nodesets, parameters), corner.workdir, name)
+    if len(re.findall(r"transient op started", log, re.IGNORECASE)) > 1:
+        raise spice.SimulationError(f"{name}: an altered operating point needed the transient fallback")
+    labels = ["settled", "nominal"] + [f"{label}_{k}" for k in range(len(parameters))
+                                       for label in ("plus", "minus")]
+    values = spice.figures(log, labels)
+    for label, found in (("plain operating point", vref), ("first run with node sets", values["settled"]),
+                         ("second run with node sets", values["nominal"])):
+        if abs(found - swept) > NODESET_TOLERANCE:
+            raise spice.SimulationError(f"{name}: VREF {found:.6f} V from the {label}, "
+                                        f"{swept:.6f} V in the temperature sweep")
+    plus = [values[f"plus_{k}"] for k in range(len(parameters))]
+    minus = [values[f"minus_{k}"] for k in range(len(parameters))]
+    steps = np.array([STEPS[term] for _, _, term, _ in parameters])
+    return model.central_difference(plus, minus, steps)
 
 
 def run_sweep(corner, name, text, columns):
@@ -386,7 +430,7 @@ def main():
     temps, values = run_sweep(corner, "block_stage",
                               sweep_deck(corner, "chain stage over temperature", stage_circuit,
                                          ["v(vin)", "v(vout)"], "block_stage.dat"), 2)
-    stage_cell = cells["ptat_stage"]
+    stage_cell = schematic_cell("ptat_stage")
     stage = model.StepFit.fit(temps, values[:, 1] - values[:, 0], log_ratio(stage_cell, {}))
     print(f"stage_n0 = {stage.n0:.4f}")
     print(f"stage_n_hot = {float(stage.slope_factor(HOT)):.4f}")
@@ -396,7 +440,7 @@ def main():
 
     # Fit the trim stage at midscale and its code steps
     trim_input = temperature_expression(junction, divider, stage, extra_steps=STAGES)
-    trim_cell = cells["ptat_trim_stage"]
+    trim_cell = schematic_cell("ptat_trim_stage")
     print("trim stage over temperature at midscale", flush=True)
     temps, values = run_sweep(corner, "block_trim",
                               sweep_deck(corner, "trim stage over temperature",
