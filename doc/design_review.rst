@@ -181,8 +181,9 @@ the leaf cells and the whole reference. No limit of the specification was eased 
      - The project's own extraction of ptat_trim_stage (scripts/extract_merged.tcl) merges
        parallel fingers of equal length into one instance with M and keeps every coupling
        capacitance. signoff holds it to an LVS match and to at least half of Magic's
-       capacitance.
-     - lvs and pex of ptat_trim_stage in both configurations
+       capacitance. The model bench then needed its own changes (doc/notes on fitting on the
+       extracted core) to stay within its time.
+     - lvs and pex of ptat_trim_stage in both configurations; model bench
 
 Review of the raised zero-TC voltage
 ------------------------------------
