@@ -15,35 +15,40 @@ VTRIM (tester, 1 kohm) ───────────────────
                                                                  TRIM[4:0], HALF ◄─────────────────────┘  CODE[4:0], DONE
 ```
 
+isq_bias also drives two lines that the diagram leaves out. kick stays low for about 25 us after the bias starts, or after a fast return of VDD, and holds the mirror gates of stages 2 to 4 above their operating points, so VREF approaches its final value from below instead of overshooting (doc/notes on the VREF peak at power-up). pbias_cmp and pcas_cmp bias the comparator alone, so its power-down switches do not load the bias of the stages.
+
 The leaf cells are xschem schematics in `xschem/`, typed out by the generator scripts beside them. The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, from one run of `signoff run signoff/rumtrimref.toml` (the CI run). The layout is not drawn yet, so no figure comes from an extracted layout. The error-model rows come from the model, fitted at each corner from block benches of that run.
-
-The table was made before the divider was widened and the trim target moved to 0.5792 V. No CI run has been made since. The rows rerun on the present design, one bench at a time at each corner, are listed with their figures in the note on raising the zero-TC voltage.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit cc80450, which ran `signoff run` on both configurations (SIGNOFF OPEN for signoff/rumtrimref.toml, whose only open item is the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 24.5 to 28.9 ppm/C | tt, slow_cold, fast_hot | schematic, drift bench |
-| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 22.1 to 40.3 ppm/C | tt | schematic, drift bench |
-| VREF after the search, 20 mismatch samples | within +-0.6% | -0.22 to +0.17% | tt | schematic, search bench |
-| VREF before trim, 20 mismatch samples | reported | 514.2 mV mean, 2.4 mV sigma | tt, code 16 | schematic, search bench |
-| Search at each corner | within +-0.6% | +0.12% (tt), -0.06% (slow_cold), +0.03% (fast_hot) | each corner | schematic, search bench |
-| Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.009 to 0.046 %/V | three corners | schematic, line bench |
-| Supply current, comparator off | at most 8 uA | 5.41 uA | tt | schematic, idd bench |
-| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 36.5 to 41.6 us | three corners, 2.2 and 3.6 V | schematic, startup bench |
-| Phase margin of the four stage loops | at least 45 deg | 57.7 to 59.4 deg | three corners, codes 0, 16, 31 | schematic, stability bench |
-| Trim yield, 1000 samples | at least 99% | 100% (tt, slow_cold), 99.9% (fast_hot) | three corners | model, model bench |
-| Model against transistors, midscale | within 1 mV | 0.27 to 0.41 mV | three corners | model and schematic, model bench |
+| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 14.6 to 29.5 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
+| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 20.5 to 45.0 ppm/C | tt | extracted core, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.13 to +0.13% | tt | extracted core, search bench |
+| VREF before trim, 20 mismatch samples | reported | 581.9 mV mean, 2.46 mV sigma | tt, code 16 | extracted core, search bench |
+| Search at each corner | within +-0.6% | -0.03% (tt), -0.12% (slow_cold), -0.16% (fast_hot) | each corner | extracted core, search bench |
+| Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.006 to 0.045 %/V | three corners | extracted core, line bench |
+| Supply current, comparator off | at most 8 uA | 5.75 uA | tt | extracted core, idd bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 35.9 to 71.2 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
+| VREF peak during the ramp (project row) | at most 110% of final | 100.1 to 106.0% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V (project row) | at most 110% of final | 103.2 to 104.6% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF step at comparator power-up (project row) | at most 1% | 0.37 to 0.48% | three corners | extracted core, search bench |
+| VREF step at DONE (project row) | at most 1% | 0.14 to 0.25% | three corners | extracted core, search bench |
+| Phase margin of the four stage loops | at least 45 deg | 62.5 to 68.6 deg | three corners, codes 0, 16, 31 | extracted core, stability bench |
+| Trim yield, 1000 samples | at least 99% | 100% (tt, fast_hot), 99.9% (slow_cold) | three corners | model, model bench |
+| Model against transistors, midscale | within 1 mV | 0.20 to 0.55 mV | three corners | model and extracted core, model bench |
 | SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
 | Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 160 to 195 uVrms | three corners | schematic, noise bench |
-| Drift at typical (stretch) | at most 40 ppm/C | 24.6 ppm/C | tt | schematic, drift bench |
+| Drawn core: DRC, LVS, stage loops, trim steps | 0 errors, match, 45 deg, monotonic | 0, match, met, met | three corners | extracted core, drawn-core configuration |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 173 to 210 uVrms | three corners | extracted core, noise bench |
+| Drift at typical (stretch) | at most 40 ppm/C | 20.4 ppm/C | tt | extracted core, drift bench |
 
-The model's VREF sigma before trim is 2.8 mV at every corner, against the 2.4 mV of the 20 transistor samples. About two thirds of its variance still comes from the bias source and about a quarter from the area of the junction.
+The model's VREF sigma before trim is 3.13 mV at every corner, against the 2.46 mV of the 20 transistor samples.
 
-The project's own rows add the trim steps (monotonic, largest step 1.04 times the mean at 27 C and 125 C), the trim range (-20 to -29 mV and +17 to +26 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run.
+The project's own rows add the trim steps (monotonic, largest step 1.05 times the mean at 27 C and 125 C), the trim range (-16.3 to -29.0 mV and +17.1 to +30.2 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
 
 ## The nominal value
 
