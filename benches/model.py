@@ -198,6 +198,9 @@ def temperature_expression(junction, divider, stage=None, extra_steps=0.0, offse
            f" - ({junction.eta:.9g} - 1) * {thermal} * ln({kelvin} / {model.T0}))")
     dt = f"(temper - {model.T_NOMINAL})"
     ratio = " + ".join(" * ".join([f"{c:.9g}"] + [dt] * power) for power, c in enumerate(divider.coefficients))
+    gap = model.SILICON_GAP * model.CHARGE / model.BOLTZMANN
+    sign = "-" if divider.leakage < 0 else "+"
+    ratio += f" {sign} {abs(divider.leakage):.9g} * exp(-{gap:.9g} * (1 / {kelvin} - 1 / {model.T0}))"
     expression = f"({ratio}) * {vbe}"
     if stage is not None and extra_steps:
         slope_factor = " + ".join(" * ".join([f"{c:.9g}"] + [dt] * power)
@@ -419,7 +422,7 @@ def main():
     print(f"vbe0_v = {junction.vbe0:.5f}")
     print(f"eta = {junction.eta:.4f}")
     print(f"vbe_fit_residual_uv = {junction.residual * 1e6:.2f}")
-    print(f"divider_ratio_27c = {divider.coefficients[0]:.5f}")
+    print(f"divider_ratio_27c = {divider.ratio_27c:.5f}")
     print(f"divider_fit_residual_uv = {divider.residual * 1e6:.2f}")
 
     # Fit one chain stage near the middle of the chain

@@ -237,7 +237,9 @@ open where the fix column says so.
        Z1, which grows about 4000 times from 27 C to 125 C, and leaves 0.52 to 0.71 mV of
        residue at the two ends that set the box, most of the 1 mV agreement at slow_cold.
      - Minor
-     - Open. A quadratic plus an Arrhenius term, or a fit from the measured bulk currents.
+     - The ratio fit adds an Arrhenius term with the silicon band gap to the cubic. The
+       residue at slow_cold fell from 562 to 79 uV and the agreement from 0.55 to 0.27 mV
+       (doc/notes on the divider fit).
      - model_agreement row
    * - Z5
      - Records: MPT runs at an inversion coefficient of about 0.007 at tt, not near moderate

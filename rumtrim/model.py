@@ -81,12 +81,25 @@ class JunctionFit:
 
 # Divider ratio
 
+SILICON_GAP = 1.12
+
+
+def leakage_shape(temp_c, gap=SILICON_GAP):
+    """exp(-Eg/k (1/T - 1/T0)): junction leakage relative to its value at 27 C."""
+    kelvin = np.asarray(temp_c, dtype=float) + KELVIN
+    return np.exp(-gap * CHARGE / BOLTZMANN * (1.0 / kelvin - 1.0 / T0))
+
+
 @dataclass(frozen=True)
 class RatioFit:
-    """r(T) = r0 + r1 (T - 27) + r2 (T - 27)^2 + r3 (T - 27)^3"""
+    """r(T) = r0 + r1 (T - 27) + r2 (T - 27)^2 + r3 (T - 27)^3 + a exp(-Eg/k (1/T - 1/T0))
+
+    The last term follows the divider's well leakage, which a polynomial cannot follow at 125 C.
+    """
 
     coefficients: tuple
     residual: float
+    leakage: float = 0.0
 
     @classmethod
     def fit(cls, temps_c, vin, vout, order=3):
@@ -95,12 +108,22 @@ class RatioFit:
         if np.any(vin <= 0):
             raise ModelError("divider: input is not positive")
         ratio = vout / vin
-        coefficients = np.polyfit(temps - T_NOMINAL, ratio, order)[::-1]
-        fitted = np.polynomial.polynomial.polyval(temps - T_NOMINAL, coefficients)
-        return cls(tuple(float(c) for c in coefficients), float(np.max(np.abs(fitted - ratio) * vin)))
+        design = np.column_stack([(temps - T_NOMINAL) ** power for power in range(order + 1)]
+                                 + [leakage_shape(temps)])
+        solution, *_ = np.linalg.lstsq(design, ratio, rcond=None)
+        if not np.all(np.isfinite(solution)):
+            raise ModelError("divider: fit gave non-finite parameters")
+        residual = float(np.max(np.abs(design @ solution - ratio) * vin))
+        return cls(tuple(float(c) for c in solution[:-1]), residual, float(solution[-1]))
+
+    @property
+    def ratio_27c(self):
+        return float(self(T_NOMINAL))
 
     def __call__(self, temp_c):
-        return np.polynomial.polynomial.polyval(np.asarray(temp_c, dtype=float) - T_NOMINAL, self.coefficients)
+        temp_c = np.asarray(temp_c, dtype=float)
+        return (np.polynomial.polynomial.polyval(temp_c - T_NOMINAL, self.coefficients)
+                + self.leakage * leakage_shape(temp_c))
 
 
 # PTAT step of one pair

@@ -65,6 +65,24 @@ def test_divider_ratio_fit():
     assert fit(np.array(80.0)) == pytest.approx(0.54 + 2e-5 * 53 - 1e-8 * 53 ** 2 + 3e-11 * 53 ** 3, rel=1e-9)
 
 
+@pytest.mark.parametrize("leakage", [4e-5, -4e-5])
+def test_divider_fit_separates_leakage(leakage):
+    print(f"fitting a divider ratio with a leakage term of {leakage:g}")
+    vin = synthetic_vbe(TEMPS)
+    ratio = 0.54 + 2e-5 * (TEMPS - 27) - 1e-8 * (TEMPS - 27) ** 2 + leakage * model.leakage_shape(TEMPS)
+    fit = model.RatioFit.fit(TEMPS, vin, ratio * vin)
+    assert fit.leakage == pytest.approx(leakage, rel=1e-4)
+    assert fit.coefficients[:3] == pytest.approx((0.54, 2e-5, -1e-8), rel=1e-4, abs=1e-12)
+    assert fit(np.array(125.0)) == pytest.approx(ratio[-1], rel=1e-9)
+    assert fit.residual < 1e-9
+
+
+def test_leakage_shape_known_values():
+    assert model.leakage_shape(27.0) == pytest.approx(1.0, abs=1e-12)
+    assert model.leakage_shape(37.0) == pytest.approx(4.040, rel=1e-3)
+    assert model.leakage_shape(-40.0) < 1e-4 < 1e4 < model.leakage_shape(125.0)
+
+
 def test_step_fit_returns_slope_factor():
     log_ratio = np.log(1.8)
     step = (2.6 + 3e-3 * (TEMPS - 27) - 7e-6 * (TEMPS - 27) ** 2) * model.thermal_voltage(TEMPS) * log_ratio

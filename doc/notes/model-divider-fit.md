@@ -17,3 +17,7 @@ The divider ratio is now fitted as a cubic in temperature, in the model and in t
 | tt | 250 uV | 0.33 mV | 100 % |
 | slow_cold | 562 uV | 0.57 mV | 99.9 % |
 | fast_hot | 109 uV | 0.22 mV | 100 % |
+
+## Leakage term
+
+The cubic still left 562 uV of residue at slow_cold, at the two ends of the sweep that set the box, because the divider ratio follows the well leakage of the wide divider devices, which grows about 4000 times from 27 C to 125 C. The ratio fit now adds a term a exp(-Eg/k (1/T - 1/T0)) with Eg = 1.12 eV, solved with the polynomial by linear least squares. At slow_cold the divider fit residual fell from 562 to 79 uV and the model agreement from 0.55 to 0.27 mV, with the trim yield unchanged at 99.9% (schematic cells and extracted core, `signoff sim signoff/rumtrimref.toml model --corner slow_cold`).
