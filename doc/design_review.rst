@@ -211,8 +211,10 @@ open where the fix column says so.
        remove it. The kit does not vary junction leakage across corners or in mismatch, and
        twice the modelled leakage would add about 4.3 mV, some 45 ppm/C.
      - Risks drift at slow_cold and in the trim yield
-     - Open. Narrower divider devices at the same W/L cut the leakage in proportion to W; the
-       zero-TC, trim and drift runs must then be repeated.
+     - Open. Narrower divider devices at the same W/L cut the leakage in proportion to W. Two
+       attempts with shorter devices (a quarter and a half of the length) moved the zero-TC
+       VREF by -16.4 and +8.0 mV and widened the best box at tt by 6 to 10 ppm/C, so neither
+       was adopted (doc/notes on the divider leakage).
      - drift rows at every corner (met); pending row divider_leakage
    * - Z2
      - The divider now carries about 0.5 nA at ss and -40 C, against the plan's floor of 5 nA.
