@@ -27,5 +27,14 @@ noise v(VREF) vvdd dec 20 10 100k
 setplot noise2
 let vn_uvrms = 1e6 * onoise_total
 echo "vn_uvrms = $&vn_uvrms"
+
+* write the output noise density
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
+
+* write the supply transfer to VREF
+save VREF
+ac dec 20 10 10meg
+wrdata supply_transfer.dat v(VREF)
 .endc
 .end
