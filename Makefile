@@ -73,3 +73,10 @@ layout-png: layout
 	@for cell in $(basename $(notdir $(LAYOUTS))); do \
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$cell -r scripts/layout_png.py || exit 1; \
 	done
+
+# Draw the datasheet curves into doc/ from a full signoff run (PLOT_OPTIONS=--sim takes the
+# folders of signoff sim instead)
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 -m pip install -q matplotlib
+	python3 scripts/datasheet_plots.py $(PLOT_OPTIONS)
