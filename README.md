@@ -2,6 +2,8 @@
 
 rumtrimref is a trimmed sub-bandgap voltage reference for the buck and LDO loops of a power-management chip on IHP SG13G2. It runs from the 3.3 V rail (2.2 to 3.6 V) over -40 to 125 C and is trimmed once, at 27 C, by an on-chip comparator and a SystemVerilog SAR search. A diode-connected npn13G2 gives VBE, a two-transistor PMOS divider scales it, and a chain of four unbalanced PMOS pairs adds a PTAT step n phi_t ln(K1 K2) each. The last pair's K2 mirror holds the 5-bit trim array. Every bias comes from a self-biased specific-current (ISQ) source, and the circuit uses no resistor.
 
+The [rumtrimref datasheet](doc/datasheet.md) tells you how to integrate, trim and power up the IP.
+
 ## Block diagram
 
 ```
