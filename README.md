@@ -62,7 +62,7 @@ A flatter tail current, made by an lv NMOS beside MNO in isq_bias, reached 0.621
 
 ## Trim procedure
 
-The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5792 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF and waits three clocks. The comparator clock starts one clock after the enable, so the preamplifier tail has charged before the input switch closes, and the first strobe after that is discarded. The SAR then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 15 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
+The tester powers the part at 3.3 V and 27 C, drives the trim target (0.5792 V) onto VTRIM through 1 kohm, releases RST_N and asserts TRIM_EN, with CLK at 100 kHz. The SAR enables the comparator, raises HALF and waits three clocks. The first comparator clock comes two clock periods after CMP_EN rises, so the preamplifier tail has charged before the input switch closes, and the first strobe after that is discarded. The SAR then decides one bit every two clocks from the MSB down, so VREF has one and a half periods to settle on each trial code. After five decisions it drops HALF, holds the code on CODE[4:0], raises DONE and powers the comparator down. DONE rises about 15 clocks after TRIM_EN. The fuse block then stores CODE[4:0]. With TRIM_EN low, the trim array follows FUSE[4:0].
 
 DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up limit of 100 us counts from the ramp. While DVDD is absent the trim array sits at midscale and VREF stays inside the trim range.
 
