@@ -59,3 +59,5 @@ The n-well tie was drawn 0.3 um inside the well, and the first tie row above the
 ## Fix
 
 The well now encloses its tie by 0.65 um, every tie row is placed 0.4 um further from the row below, and the via pads are 0.3 um x 0.5 um. Tie rows are placed every four rows, starting next to the centre row, and every array row is given four tracks. DRC and LVS then passed in `signoff run signoff/rumtrimref_core.toml --only drc,lvs`.
+
+With the mirror precharge in place, the DVDD-absent ramp of the trim bench peaks at 591.5 mV and settles at 579.4 mV at tt (extracted core, `signoff sim signoff/rumtrimref.toml trim --corner tt` at commit 094fb81).
