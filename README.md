@@ -85,6 +85,20 @@ Two configurations are signed off. `signoff/rumtrimref.toml` (kind models) holds
 
 The specification also asks for a script of the project's own that measures LU.b and the wide-line spacing rules. signoff's DRC runs the kit's main and maximal KLayout decks on each drawn cell, and these check both rules. The project writes no check that signoff makes, so no such script was written, and the pending list says so.
 
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The fault must turn a passing row into a failing one.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| swapped_comparator_inputs | the comparator's inputs swapped in the top level | the search at tt |
+| mirror_unit_on_vss | one mirror diode unit of ptat_stage labelled vss in the schematic | the model's trim yield (a listed miss) |
+| bias_pair_small_area | isq_bias's specific-current pair MN2 and MN3 drawn at 2u/3.5u instead of 8u/14u, at the same W/L | the model's trim yield |
+| sar_inverted_decision | the SAR clears a bit when VREF is below VTRIM | the logic bench |
+| mirror_row_output_on_diode | one output unit of a ptat_stage mirror row drawn onto the diode track | LVS of ptat_stage (drawn-core configuration) |
+
+mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 87.6% at tt and 89.2% at fast_hot (schematic cells and extracted core, `signoff sim signoff/rumtrimref.toml model` on a copy with the patch applied).
+
 ## Layout
 
 ptat_stage and ptat_trim_stage are drawn in Magic with the kit's device generators, each by a short script (`layout/ptat_stage.tcl`, `layout/ptat_trim_stage.tcl`, built by `make layout` into `build/layout/`). `make layout-png` draws the pictures in `doc/`.
