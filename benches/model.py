@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import re
 import sys
@@ -28,9 +29,33 @@ NODESET_TOLERANCE = 100e-6
 SAMPLES = 1000
 SEED = 1
 STAGES = 3
+WORKERS = 3
 
-# Offset sigma of the trim comparator, from its own offset bench at tt on the schematic.
-COMPARATOR_SIGMA = 0.252e-3
+NOISE_SWEEP = "dec 20 10 100k"
+BIAS_LINES = ("pbias", "pcas")
+NOISE_SOLVER = ".option sparse"
+
+LINE_BIAS = "pbias pcas"
+BLOCK_BIAS = "pbias_block pcas_block"
+BIAS_SOURCES = {"pbias": "vpbias", "pcas": "vpcas"}
+HELD_TOLERANCE = 0.5e-3
+
+SEARCH_TEMPERATURE = 27
+PREAMP_DEVICES = ("xmp1", "xmp2", "xmn3s", "xmn4s", "xmn3d", "xmn4d", "xmp5", "xmp6")
+CROSS_DEVICE = "xmn7"
+# Differential input of the two balance points, each input moving by half of it
+BALANCE_INPUT = 1e-3
+BALANCE_OPTIONS = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
+SOURCE_RESISTANCE = "1k"
+
+# Shift the cross pair well past its sigma, because the staircase resolves only its own step.
+# A 2 % current factor moves the threshold about as far as 2 mV of threshold.
+CROSS_SHIFTS = {"delvto": 2e-3, "factuo": 2e-2}
+STAIRCASE_STEP = 20e-6
+STAIRCASE_RANGE = 0.3e-3
+ENABLE_US = 2.0
+SETTLE_PERIODS = 4
+READ_GUARD_US = 0.05
 
 MISMATCH_LIBRARIES = ("sg13g2_moshv_mismatch.lib", "sg13g2_moslv_mismatch.lib")
 HBT_MISMATCH_LIBRARY = "sg13g2_hbt_mod_mismatch.lib"
@@ -171,20 +196,31 @@ def junction_lines(corner):
     ]
 
 
-def stage_lines(corner, input_expression):
+def junction_noise_lines(corner, bias=LINE_BIAS):
+    """Junction and divider with stage 1 as the divider's load, which sets its noise bandwidth."""
     return bias_lines(corner) + [
-        f"bvin vin 0 v = {input_expression}",
-        "xstage VDD 0 pbias pcas vin vout vout kick ptat_stage",
-        "xload VDD 0 pbias pcas vout vload vload kick ptat_stage",
+        f"xjunction VDD 0 {bias} vbe ctat_junction",
+        "xdivider vbe vdiv 0 vdiv",
+        f"xload VDD 0 {bias} vdiv vload vload VDD ptat_stage",
     ]
 
 
-def trim_lines(corner, input_expression, trim_sources):
+def stage_lines(corner, input_expression, bias=LINE_BIAS):
     return bias_lines(corner) + [
-        f"bvin vin 0 v = {input_expression}",
+        f"bvin vin_source 0 v = {input_expression}",
+        "vinput vin vin_source 0",
+        f"xstage VDD 0 {bias} vin vout vout kick ptat_stage",
+        f"xload VDD 0 {bias} vout vload vload kick ptat_stage",
+    ]
+
+
+def trim_lines(corner, input_expression, trim_sources, bias=LINE_BIAS):
+    return bias_lines(corner) + [
+        f"bvin vin_source 0 v = {input_expression}",
+        "vinput vin vin_source 0",
         "vtrim_pin VTRIM 0 {vztc}",
         *trim_sources,
-        "xtrim VDD 0 DVDD pbias pcas vin VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF kick ptat_trim_stage",
+        f"xtrim VDD 0 DVDD {bias} vin VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF kick ptat_trim_stage",
         "xcomparator VDD 0 DVDD pbias_cmp pcas_cmp VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator",
         "cload VREF 0 1p",
     ]
@@ -236,9 +272,9 @@ def code_deck(corner, title, circuit, table, temperature):
     return "\n".join(lines)
 
 
-def reference_lines(corner, code=model.MIDSCALE):
+def reference_lines(corner, code=model.MIDSCALE, supply_ac=False):
     return [
-        f"vvdd VDD 0 {corner.vdd:g}",
+        f"vvdd VDD 0 {corner.vdd:g}{' ac 1' if supply_ac else ''}",
         f"vdvdd DVDD 0 {corner.dvdd:g}",
         "vtrim_pin VTRIM 0 {vztc}",
         *decks.static_trim_sources(code, corner.dvdd),
@@ -322,13 +358,14 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
     return "\n".join(lines)
 
 
-def measure_sources(corner, parameters, sweep_temps, sweep_vref):
-    """Mismatch sources of the whole reference at midscale, with sensitivities at -40, 27 and 125 C."""
-    # Run the three temperatures side by side, each in a folder of its own
-    with concurrent.futures.ThreadPoolExecutor(len(SENSITIVITY_TEMPERATURES)) as pool:
-        runs = {temperature: pool.submit(sensitivities, corner, parameters, sweep_temps, sweep_vref, temperature)
-                for temperature in SENSITIVITY_TEMPERATURES}
-        slopes = {temperature: run.result() for temperature, run in runs.items()}
+def submit_sensitivities(pool, corner, parameters, sweep_temps, sweep_vref):
+    """Sensitivity runs of the whole reference at midscale at -40, 27 and 125 C, as futures."""
+    return {temperature: pool.submit(sensitivities, corner, parameters, sweep_temps, sweep_vref, temperature)
+            for temperature in SENSITIVITY_TEMPERATURES}
+
+
+def mismatch_sources(parameters, runs):
+    slopes = {temperature: run.result() for temperature, run in runs.items()}
     return [model.MismatchSource(path, group, sigma, slopes[model.T_LOW][k], slopes[NOMINAL][k], slopes[HOT][k])
             for k, (group, path, term, sigma) in enumerate(parameters)]
 
@@ -399,6 +436,333 @@ def report_sources(sources):
     print(f"predicted_pretrim_sigma_mv = {total * 1e3:.4f}")
     print(f"untrimmed_sigma_125c_mv = {model.total_sigma(rest[HOT]) * 1e3:.4f}")
     print(f"untrimmed_sigma_m40c_mv = {model.total_sigma(rest[model.T_LOW]) * 1e3:.4f}")
+
+
+# Noise
+
+def block_noise_deck(corner, title, circuit, output, name, sources):
+    """Own output noise with the bias held, then the transfer from each source to the output."""
+    lines = decks.preamble(title, corner) + [NOISE_SOLVER] + circuit + [
+        ".control",
+        "op",
+        f"let held_output = v({output})",
+        "print held_output",
+        f"noise v({output}) vpbias {NOISE_SWEEP}",
+        "setplot noise1",
+        f"wrdata {name}_own.dat onoise_spectrum",
+        "alter vpbias ac = 0",
+    ]
+    for source in sources:
+        lines += [
+            f"alter {source} ac = 1",
+            f"ac {NOISE_SWEEP}",
+            f"let response_real = real(v({output}))",
+            f"let response_imag = imag(v({output}))",
+            f"wrdata {name}_{source}.dat response_real response_imag",
+            f"alter {source} ac = 0",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+BIAS_OUTPUTS = (("pbias", "v(xreference.pbias)"), ("pcas", "v(xreference.pcas)"),
+                ("difference", "v(xreference.pbias, xreference.pcas)"))
+
+
+def bias_noise_deck(corner, name):
+    """Noise of the bias lines at the ports of isq_bias, loaded by the whole reference."""
+    lines = decks.preamble("bias line noise in the whole reference", corner) + [NOISE_SOLVER]
+    lines += reference_lines(corner, supply_ac=True) + [".control"]
+    for index, (label, output) in enumerate(BIAS_OUTPUTS):
+        lines += [f"noise {output} vvdd {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                  f"wrdata {name}_{label}.dat onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def top_noise_deck(corner, name):
+    """Output noise of the whole reference at midscale with the comparator powered down."""
+    lines = decks.preamble("rumtrimref output noise", corner) + [NOISE_SOLVER]
+    lines += reference_lines(corner, supply_ac=True) + [
+        ".control",
+        f"noise v(VREF) vvdd {NOISE_SWEEP}",
+        "let vn_uvrms = 1e6 * onoise_total",
+        "print vn_uvrms",
+        "setplot noise1",
+        f"wrdata {name}.dat onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_spectrum(path):
+    rows = spice.read_table(path, 1)
+    return np.array([row[0] for row in rows]), np.array([row[1] for row in rows])
+
+
+def read_transfer(path):
+    rows = spice.read_table(path, 2)
+    return np.array([row[0] for row in rows]), np.array([complex(row[1], row[3]) for row in rows])
+
+
+def in_folder(corner, name):
+    """The corner with a work folder of its own, because parallel runs must not share a .spiceinit."""
+    return dataclasses.replace(corner, workdir=corner.workdir / name)
+
+
+def run_bias_noise(corner):
+    name = "noise_bias"
+    corner = in_folder(corner, name)
+    spice.run(bias_noise_deck(corner, name), corner.workdir, name)
+    spectra = {label: read_spectrum(corner.workdir / f"{name}_{label}.dat") for label, _ in BIAS_OUTPUTS}
+    frequencies = model.common_grid([grid for grid, _ in spectra.values()])
+    return model.BiasNoise.from_densities(frequencies, {line: spectra[line][1] for line in BIAS_LINES},
+                                          {BIAS_LINES: spectra["difference"][1]})
+
+
+def run_top_noise(corner):
+    name = "noise_top"
+    corner = in_folder(corner, name)
+    log = spice.run(top_noise_deck(corner, name), corner.workdir, name)
+    total = spice.figures(log, ["vn_uvrms"])["vn_uvrms"] * 1e-6
+    frequencies, density = read_spectrum(corner.workdir / f"{name}.dat")
+    return total, frequencies, density
+
+
+def held_bias(levels):
+    """DC sources at the levels of the bias lines, with a series source in each line for its transfer."""
+    # Hold the lines with sources, not large capacitors. The transient fallback of the operating
+    # point cannot charge a large capacitor and leaves isq_bias in its zero-current state.
+    lines = []
+    for line in BIAS_LINES:
+        lines += [f"vhold_{line} {line}_held 0 {levels[line]:.9g}",
+                  f"{BIAS_SOURCES[line]} {line}_block {line}_held dc 0{' ac 1' if line == BIAS_LINES[0] else ''}"]
+    return lines
+
+
+def operating_deck(corner, title, circuit, output):
+    lines = decks.preamble(title, corner) + circuit + [
+        ".control",
+        "op",
+        *(f"let level_{line} = v({line})" for line in BIAS_LINES),
+        f"let level_output = v({output})",
+        *(f"print level_{line}" for line in BIAS_LINES),
+        "print level_output",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_block_noise(corner, name, circuit, output, has_input=True):
+    """Own noise and transfers of one block, circuit(bias) giving its lines on the named bias nets."""
+    sources = [BIAS_SOURCES[line] for line in BIAS_LINES] + (["vinput"] if has_input else [])
+    corner = in_folder(corner, f"noise_{name}")
+
+    # Find the levels of the bias lines with the block on them
+    labels = [f"level_{line}" for line in BIAS_LINES] + ["level_output"]
+    log = spice.run(operating_deck(corner, f"{name} operating point", circuit(LINE_BIAS), output),
+                    corner.workdir, f"{name}_op")
+    levels = spice.figures(log, labels)
+
+    # Hold them and check that the block keeps its operating point
+    held = circuit(BLOCK_BIAS) + held_bias({line: levels[f"level_{line}"] for line in BIAS_LINES})
+    log = spice.run(block_noise_deck(corner, f"{name} noise and transfers", held, output, name, sources),
+                    corner.workdir, name)
+    moved = spice.figures(log, ["held_output"])["held_output"] - levels["level_output"]
+    if abs(moved) > HELD_TOLERANCE:
+        raise spice.SimulationError(f"{name}: the held bias moved the output by {moved * 1e3:.3f} mV")
+
+    grid, own = read_spectrum(corner.workdir / f"{name}_own.dat")
+    grids, responses = [grid], {}
+    for source in sources:
+        grid, responses[source] = read_transfer(corner.workdir / f"{name}_{source}.dat")
+        grids.append(grid)
+    frequencies = model.common_grid(grids)
+    block = model.NoiseBlock(name, own, {line: responses[BIAS_SOURCES[line]] for line in BIAS_LINES},
+                             responses.get("vinput"))
+    return frequencies, block
+
+
+def report_noise(bias, blocks, top_total, top_frequencies, top_density):
+    """Model noise at VREF beside the transistors', and the share of each part."""
+    frequencies = model.common_grid([bias.frequencies, top_frequencies])
+    budget = model.chain_noise(bias, blocks)
+    model_rms = budget.rms()
+    top_trapezoid = model.integrate_noise(frequencies, top_density)
+    print(f"model_noise_uvrms = {model_rms * 1e6:.2f}")
+    print(f"transistor_noise_uvrms = {top_total * 1e6:.2f}")
+    print(f"transistor_noise_trapezoid_uvrms = {top_trapezoid * 1e6:.2f}")
+    print(f"noise_model_error_pct = {100 * (model_rms / top_trapezoid - 1):.2f}")
+    shares = budget.shares()
+    for part, share in shares.items():
+        print(f"noise_share_{part}_pct = {share:.2f}")
+    print(f"largest noise part: {model.largest_part(shares)}", flush=True)
+
+    # Repeat without pcas to show what the cascade line adds
+    alone = model.BiasNoise(bias.frequencies, BIAS_LINES[:1], bias.matrix[:, :1, :1])
+    pbias_only = [dataclasses.replace(block, bias={BIAS_LINES[0]: block.bias[BIAS_LINES[0]]}) for block in blocks]
+    without = model.chain_noise(alone, pbias_only).rms(model.BIAS_PART)
+    print(f"noise_pcas_effect_pct = {100 * (budget.rms(model.BIAS_PART) / without - 1):.3f}")
+    for target in (10.0, 1e3, 1e5):
+        index = int(np.argmin(np.abs(np.log(frequencies / target))))
+        print(f"density_{target:g}hz_model_nv = {budget.density[index] * 1e9:.1f}")
+        print(f"density_{target:g}hz_transistor_nv = {top_density[index] * 1e9:.1f}")
+
+
+# Comparator offset
+
+def comparator_lines(corner, target, clocked, staircase="0"):
+    """Comparator on its own bias lines from isq_bias, both inputs near the trim target through 1 kohm."""
+    period = decks.CLOCK_PERIOD_US
+    if clocked:
+        clock = (f"vclock clock_source 0 pulse(0 {corner.dvdd:g} {period:g}u 10n 10n "
+                 f"{period / 2 - 0.01:g}u {period:g}u)")
+        enable = f"venable enable_source 0 pwl(0 0 {ENABLE_US:g}u 0 {ENABLE_US + 0.01:g}u {corner.dvdd:g})"
+    else:
+        clock = f"vclock clock_source 0 {corner.dvdd:g}"
+        enable = f"venable enable_source 0 {corner.dvdd:g}"
+    return bias_lines(corner) + [
+        f"vinp inp_source 0 {target:.6g}",
+        f"vinn inn_base 0 {target:.6g}",
+        f"vstair inn_source inn_base {staircase}",
+        f"rinp inp_source inp {SOURCE_RESISTANCE}",
+        f"rinn inn_source inn {SOURCE_RESISTANCE}",
+        clock,
+        f"rclock clock_source clk {SOURCE_RESISTANCE}",
+        enable,
+        f"renable enable_source en {SOURCE_RESISTANCE}",
+        "xcomparator VDD 0 DVDD pbias_cmp pcas_cmp inp inn clk en out trim_comparator",
+    ]
+
+
+def comparator_parameters(cells):
+    """(device, alter path, term, sigma) of the preamplifier and latch input devices."""
+    terms, _ = kit_mismatch()
+    cell = cells["trim_comparator"]
+    found = []
+    for device in PREAMP_DEVICES + (CROSS_DEVICE,):
+        if device not in cell:
+            raise BenchSetupError(f"trim_comparator has no device {device}")
+        _, kind, parameters = cell[device]
+        threshold, factor = mos_sigmas(terms[kind], size_um(parameters["w"]), size_um(parameters["l"]),
+                                       float(parameters.get("m", "1")))
+        for term, sigma in (("delvto", threshold), ("factuo", factor)):
+            found.append((device, f"@n.xcomparator.{device}.n{kind}[{term}]", term, sigma))
+    return found
+
+
+def balance_deck(corner, temperature, target, parameters):
+    """Preamplifier balance by operating points, clock high so that b1 and b2 sit on the reset switches."""
+    half = BALANCE_INPUT / 2
+    lines = decks.preamble(f"comparator balance at {temperature:g} C", corner, temperature)
+    lines += comparator_lines(corner, target, clocked=False) + [
+        BALANCE_OPTIONS,
+        # Close the input switch, whose latch has no state of its own with clk and en both high
+        f".nodeset v(xcomparator.conn_h)={corner.vdd:g} v(xcomparator.connb_h)=0"
+        f" v(xcomparator.conn_l)={corner.dvdd:g} v(xcomparator.connb_l)=0",
+        ".control",
+        "op",
+        "let joined_uv = 1e6 * (v(xcomparator.gp) - v(inp))",
+        "print joined_uv",
+    ]
+    runs = [("nominal", None, 0.0)]
+    for index, (_, path, term, sigma) in enumerate(parameters):
+        base = 0.0 if term == "delvto" else 1.0
+        runs += [(f"plus_{index}", path, base + sigma), (f"minus_{index}", path, base - sigma)]
+    for label, path, value in runs:
+        if path:
+            lines.append(f"alter {path} = {value:.9g}")
+        for side, sign in (("high", 1), ("low", -1)):
+            lines += [f"alter vinp dc = {target + sign * half:.9g}", f"alter vinn dc = {target - sign * half:.9g}",
+                      "op", f"let {side}_{label} = v(xcomparator.b1) - v(xcomparator.b2)", f"print {side}_{label}"]
+        if path:
+            lines.append(f"alter {path} = {0.0 if path.endswith('[delvto]') else 1.0:g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), [label for label, _, _ in runs]
+
+
+def staircase_levels():
+    """Differential input of each step, from +range down to -range."""
+    count = int(round(2 * STAIRCASE_RANGE / STAIRCASE_STEP)) + 1
+    return STAIRCASE_RANGE - STAIRCASE_STEP * np.arange(count)
+
+
+def staircase_deck(corner, temperature, target, path, value):
+    """Clocked run with the inn step rising one step per clock, read just before each next clock."""
+    period = decks.CLOCK_PERIOD_US
+    levels = staircase_levels()
+    points = ["0 0", f"{SETTLE_PERIODS * period:g}u 0"]
+    for step, level in enumerate(levels):
+        start = (SETTLE_PERIODS + step) * period
+        points += [f"{start + 0.01:g}u {-level:.6g}", f"{start + period:g}u {-level:.6g}"]
+    stop = (SETTLE_PERIODS + len(levels)) * period
+    lines = decks.preamble(f"comparator staircase at {temperature:g} C", corner, temperature)
+    lines += comparator_lines(corner, target, clocked=True, staircase=f"pwl({' '.join(points)})") + [
+        ".control",
+        f"alter {path} = {value:.9g}",
+        "save out",
+        f"tran 20n {stop:g}u",
+    ]
+    for step in range(len(levels)):
+        lines.append(f"meas tran out_{step} find v(out) at={(SETTLE_PERIODS + step + 1) * period - READ_GUARD_US:g}u")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), levels
+
+
+def run_balance(corner, temperature, target, parameters):
+    name = f"comparator_balance_{temperature:g}"
+    folder = in_folder(corner, name)
+    text, labels = balance_deck(folder, temperature, target, parameters)
+    values = spice.figures(spice.run(text, folder.workdir, name),
+                           ["joined_uv"] + [f"{side}_{label}" for label in labels for side in ("high", "low")])
+    if abs(values["joined_uv"]) > 1.0:
+        raise spice.SimulationError(f"{name}: the input switch is open at the operating point")
+    return {label: model.balance_offset(values[f"high_{label}"], values[f"low_{label}"], BALANCE_INPUT)
+            for label in labels}
+
+
+def run_staircase(corner, temperature, target, path, value, label):
+    name = f"comparator_{label}_{temperature:g}"
+    folder = in_folder(corner, name)
+    text, levels = staircase_deck(folder, temperature, target, path, value)
+    log = spice.run(text, folder.workdir, name)
+    values = spice.figures(log, [f"out_{step}" for step in range(len(levels))])
+    return model.step_threshold(levels, [values[f"out_{step}"] for step in range(len(levels))], corner.dvdd / 2)
+
+
+def submit_comparator(pool, corner, temperature, target, parameters):
+    """Balance runs and clocked runs of one temperature, as futures."""
+    preamp = [entry for entry in parameters if entry[0] != CROSS_DEVICE]
+    cross = [entry for entry in parameters if entry[0] == CROSS_DEVICE]
+    balance = pool.submit(run_balance, corner, temperature, target, preamp)
+    stairs = {}
+    for _, path, term, _ in cross:
+        base = 0.0 if term == "delvto" else 1.0
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            stairs[term, sign] = pool.submit(run_staircase, corner, temperature, target, path,
+                                             base + sign * CROSS_SHIFTS[term], f"cross_{term}_{label}")
+    return preamp, cross, balance, stairs
+
+
+def comparator_offset(preamp, cross, balance, stairs):
+    """Offset sigma of the comparator from its preamplifier and its cross pair, in quadrature."""
+    offsets = balance.result()
+    plus = [offsets[f"plus_{index}"] for index in range(len(preamp))]
+    minus = [offsets[f"minus_{index}"] for index in range(len(preamp))]
+    sigmas = np.array([sigma for _, _, _, sigma in preamp])
+    preamp_shifts = model.central_difference(plus, minus, sigmas) * sigmas
+
+    # Take the second cross device as equal to the first, as the pair is symmetric
+    cross_shifts = []
+    for _, _, term, sigma in cross:
+        slope = model.central_difference([stairs[term, 1].result()], [stairs[term, -1].result()],
+                                         [CROSS_SHIFTS[term]])[0]
+        cross_shifts += [slope * sigma] * 2
+    return offsets["nominal"], preamp_shifts, np.array(cross_shifts)
 
 
 def main():
@@ -483,17 +847,60 @@ def main():
     print(f"model_offset_27c_mv = {(float(reference.vref(model.T_NOMINAL)) - top_27) * 1e3:.3f}")
     print(f"agreement_mv = {agreement * 1e3:.4f}")
 
-    # Measure the mismatch sensitivities of the whole reference
+    # Run the mismatch, noise and comparator benches side by side
     top = read_subcircuits(decks.TOP)["rumtrimref"]
     parameters = mismatch_parameters(cells, top)
-    print(f"mismatch sensitivities of {len(parameters)} parameters at midscale", flush=True)
-    sources = measure_sources(corner, parameters, top_temps, top_vref)
+    comparator = comparator_parameters(cells)
+    # The trim runs at 27 C at every corner, so the yield takes the comparator there. The corner's own
+    # temperature is printed beside it.
+    comparator_temperatures = sorted({SEARCH_TEMPERATURE, corner.temp})
+    stage_inputs = [temperature_expression(junction, divider, stage, extra_steps=index) for index in range(STAGES)]
+    print(f"mismatch sensitivities of {len(parameters)} parameters at midscale, noise of every block, "
+          f"comparator offset at {', '.join(f'{value:g}' for value in comparator_temperatures)} C", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        sensitivity_runs = submit_sensitivities(pool, corner, parameters, top_temps, top_vref)
+        comparator_runs = {temperature: submit_comparator(pool, corner, temperature, target, comparator)
+                           for temperature in comparator_temperatures}
+        top_noise = pool.submit(run_top_noise, corner)
+        bias_noise = pool.submit(run_bias_noise, corner)
+        block_runs = [pool.submit(run_block_noise, corner, "junction",
+                                  functools.partial(junction_noise_lines, corner), "vdiv", has_input=False)]
+        for index, expression in enumerate(stage_inputs):
+            block_runs.append(pool.submit(run_block_noise, corner, f"stage{index + 1}",
+                                          functools.partial(stage_lines, corner, expression), "vout"))
+        trim_sources = decks.static_trim_sources(model.MIDSCALE, corner.dvdd)
+        block_runs.append(pool.submit(run_block_noise, corner, "trim_stage",
+                                      functools.partial(trim_lines, corner, trim_input, trim_sources), "VREF"))
+
+        # Compare the noise of the model with the transistors
+        print("noise at VREF, 10 Hz to 100 kHz, midscale", flush=True)
+        bias = bias_noise.result()
+        blocks = []
+        for run in block_runs:
+            frequencies, block = run.result()
+            model.common_grid([bias.frequencies, frequencies])
+            blocks.append(block)
+        report_noise(bias, blocks, *top_noise.result())
+
+        # Sum the comparator offset of each temperature
+        offsets = {}
+        for temperature, runs in comparator_runs.items():
+            systematic, preamp_shifts, cross_shifts = comparator_offset(*runs)
+            offsets[temperature] = model.quadrature(np.r_[preamp_shifts, cross_shifts])
+            label = "" if temperature == SEARCH_TEMPERATURE else "_corner_temp"
+            print(f"comparator_systematic_offset{label}_mv = {systematic * 1e3:.4f}")
+            print(f"comparator_preamp_sigma{label}_mv = {model.quadrature(preamp_shifts) * 1e3:.4f}")
+            print(f"comparator_cross_pair_sigma{label}_mv = {model.quadrature(cross_shifts) * 1e3:.4f}")
+            print(f"comparator_offset_sigma{label}_mv = {offsets[temperature] * 1e3:.4f}")
+        comparator_sigma = offsets[SEARCH_TEMPERATURE]
+
+        sources = mismatch_sources(parameters, sensitivity_runs)
     print(f"mismatch_parameters = {len(sources)}")
     report_sources(sources)
 
-    # Trim the mismatch samples
+    # Trim the mismatch samples with the comparator offset at the search temperature
     print(f"trim yield over {SAMPLES} samples, seed {SEED}", flush=True)
-    result = model.trim_yield(reference, sources, target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    result = model.trim_yield(reference, sources, target, comparator_sigma, samples=SAMPLES, seed=SEED)
     print(f"pretrim_sigma_mv = {result.pretrim_sigma * 1e3:.4f}")
     print(f"code_min = {int(result.codes.min())}")
     print(f"code_max = {int(result.codes.max())}")
@@ -503,7 +910,7 @@ def main():
 
     # Repeat the yield with the model's own zero-TC VREF as the tester's target
     flattest_target = float(reference.vref(model.T_NOMINAL, flattest))
-    again = model.trim_yield(reference, sources, flattest_target, COMPARATOR_SIGMA, samples=SAMPLES, seed=SEED)
+    again = model.trim_yield(reference, sources, flattest_target, comparator_sigma, samples=SAMPLES, seed=SEED)
     print(f"yield_at_flattest_target_pct = {again.yield_pct:.2f}")
     print(f"worst_drift_at_flattest_target_ppm = {again.worst_drift:.3f}")
 

@@ -358,3 +358,249 @@ def trim_yield(reference, sources, target, comparator_sigma, samples=1000, seed=
     passed = np.count_nonzero(drifts <= limit)
     return YieldResult(100.0 * passed / samples, drifts, chosen, float(np.std(offsets_27)), worst_sample(drifts))
 
+
+
+# Noise
+
+def noise_grid(frequencies):
+    """Frequencies of a noise or AC run: at least two, finite, positive and rising."""
+    try:
+        frequencies = np.asarray(frequencies, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ModelError("noise: unreadable frequency") from exc
+    if frequencies.ndim != 1 or frequencies.size < 2:
+        raise ModelError("noise: at least two frequencies needed")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ModelError("noise: frequencies must be finite and positive")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ModelError("noise: frequencies must rise")
+    return frequencies
+
+
+def on_grid(frequencies, values, name, kind=float):
+    """Values of one spectrum or transfer, one per frequency."""
+    try:
+        values = np.asarray(values, dtype=kind)
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"{name}: unreadable value") from exc
+    if values.shape != frequencies.shape:
+        raise ModelError(f"{name}: {values.size} values for {frequencies.size} frequencies")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name}: non-finite value")
+    return values
+
+
+def common_grid(grids):
+    """The one frequency grid shared by several runs."""
+    if not grids:
+        raise ModelError("noise: no frequency grid")
+    first = noise_grid(grids[0])
+    for grid in grids[1:]:
+        grid = noise_grid(grid)
+        if grid.shape != first.shape or not np.allclose(grid, first, rtol=1e-9, atol=0):
+            raise ModelError("noise: runs differ in their frequencies")
+    return first
+
+
+def density_on_grid(frequencies, density, name):
+    density = on_grid(frequencies, density, name)
+    if np.any(density < 0):
+        raise ModelError(f"{name}: negative noise density")
+    return density
+
+
+def integrate_noise(frequencies, density):
+    """RMS voltage of a density in V/sqrt(Hz), by the trapezoid rule on its square."""
+    frequencies = noise_grid(frequencies)
+    density = density_on_grid(frequencies, density, "density")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequencies)))
+
+
+def integrate_power(frequencies, power):
+    """Mean square voltage of a power density in V^2/Hz, by the trapezoid rule."""
+    frequencies = noise_grid(frequencies)
+    power = density_on_grid(frequencies, power, "power density")
+    return float(np.trapezoid(power, frequencies))
+
+
+def cross_density(frequencies, first, second, difference):
+    """Cross spectral density of two nodes from the densities of each and of their difference.
+
+    This gives the real part only. The imaginary part is taken as zero, which holds while
+    both nodes follow their common sources without a phase lag of their own.
+    """
+    frequencies = noise_grid(frequencies)
+    first, second, difference = (density_on_grid(frequencies, values, name) for values, name in
+                                 ((first, "first node"), (second, "second node"), (difference, "difference")))
+    cross = (first ** 2 + second ** 2 - difference ** 2) / 2
+    if np.any(np.abs(cross) > first * second * (1 + 1e-6) + 1e-300):
+        raise ModelError("cross density: correlation above one")
+    return cross
+
+
+@dataclass(frozen=True)
+class BiasNoise:
+    """Noise of the bias lines: a density for each and the cross density of every pair."""
+
+    frequencies: np.ndarray
+    lines: tuple
+    matrix: np.ndarray
+
+    @classmethod
+    def from_densities(cls, frequencies, densities, differences=None):
+        """densities: {line: V/sqrt(Hz)}; differences: {(line, line): density of their difference}."""
+        frequencies = noise_grid(frequencies)
+        if not densities:
+            raise ModelError("bias noise: no line")
+        lines = tuple(densities)
+        matrix = np.zeros((frequencies.size, len(lines), len(lines)))
+        for index, line in enumerate(lines):
+            matrix[:, index, index] = density_on_grid(frequencies, densities[line], line) ** 2
+        for (first, second), difference in (differences or {}).items():
+            if first not in lines or second not in lines or first == second:
+                raise ModelError(f"bias noise: no pair of lines {first} and {second}")
+            row, column = lines.index(first), lines.index(second)
+            cross = cross_density(frequencies, densities[first], densities[second], difference)
+            matrix[:, row, column] = matrix[:, column, row] = cross
+        return cls(frequencies, lines, matrix)
+
+
+@dataclass(frozen=True)
+class NoiseBlock:
+    """One block of the chain at its output.
+
+    own: density with the bias lines held quiet, V/sqrt(Hz)
+    bias: {line: complex transfer from the bias line to the output}
+    gain: complex transfer from the block's input to its output, None for the first block
+    """
+
+    name: str
+    own: np.ndarray
+    bias: dict
+    gain: np.ndarray = None
+
+
+@dataclass(frozen=True)
+class NoiseBudget:
+    """Output noise of the chain: the bias part and the own part of every block, each in V^2/Hz."""
+
+    frequencies: np.ndarray
+    parts: dict
+
+    @property
+    def power(self):
+        return sum(self.parts.values())
+
+    @property
+    def density(self):
+        return np.sqrt(self.power)
+
+    def rms(self, part=None):
+        power = self.power if part is None else self.parts[part]
+        return float(np.sqrt(integrate_power(self.frequencies, power)))
+
+    def shares(self):
+        """{part: percent of the output's mean square}"""
+        total = integrate_power(self.frequencies, self.power)
+        if total <= 0:
+            raise ModelError("noise: the chain has no noise")
+        return {name: 100.0 * integrate_power(self.frequencies, power) / total for name, power in self.parts.items()}
+
+
+BIAS_PART = "bias"
+
+
+def chain_noise(bias, blocks):
+    """Output noise of blocks in a chain, from the first block to the output.
+
+    Each block's own noise reaches the output through the gains of the blocks after it and
+    adds as power. The bias lines feed every block from the same sources, so their transfers
+    add as amplitudes before the bias densities are applied.
+    """
+    frequencies = bias.frequencies
+    if not blocks:
+        raise ModelError("noise: no block in the chain")
+    names = [block.name for block in blocks]
+    if len(set(names)) != len(names) or BIAS_PART in names:
+        raise ModelError("noise: block names must differ from each other and from the bias part")
+
+    # Gain from each block's output to the chain's output
+    downstream = [np.ones(frequencies.size, dtype=complex)]
+    for block in reversed(blocks[1:]):
+        if block.gain is None:
+            raise ModelError(f"{block.name}: no gain from its input")
+        downstream.insert(0, downstream[0] * on_grid(frequencies, block.gain, f"{block.name} gain", complex))
+
+    # Sum the bias transfers as amplitudes, the own noise as power
+    transfer = np.zeros((frequencies.size, len(bias.lines)), dtype=complex)
+    parts = {}
+    for block, gain in zip(blocks, downstream):
+        if set(block.bias) != set(bias.lines):
+            raise ModelError(f"{block.name}: transfers from {sorted(block.bias)}, bias lines {list(bias.lines)}")
+        for index, line in enumerate(bias.lines):
+            transfer[:, index] += on_grid(frequencies, block.bias[line], f"{block.name} from {line}", complex) * gain
+        own = density_on_grid(frequencies, block.own, f"{block.name} own noise")
+        parts[block.name] = own ** 2 * np.abs(gain) ** 2
+    coherent = np.einsum("fi,fij,fj->f", transfer.conj(), bias.matrix, transfer).real
+    parts = {BIAS_PART: np.maximum(coherent, 0.0), **parts}
+    return NoiseBudget(frequencies, parts)
+
+
+def largest_part(shares):
+    """Name of the largest share; the first of equal values."""
+    if not shares:
+        raise ModelError("noise: no share to compare")
+    values = np.array(list(shares.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("noise: non-finite share")
+    return list(shares)[int(np.argmax(values))]
+
+
+# Comparator offset
+
+def zero_crossing(low_input, low_output, high_input, high_output):
+    """Input at which the straight line through two operating points crosses zero output."""
+    values = np.array([low_input, low_output, high_input, high_output], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("balance: non-finite operating point")
+    if high_input <= low_input:
+        raise ModelError("balance: the second input must be the higher")
+    if high_output == low_output:
+        raise ModelError("balance: the output does not move with the input")
+    return float(low_input - low_output * (high_input - low_input) / (high_output - low_output))
+
+
+def balance_offset(high_output, low_output, differential):
+    """Input offset from the outputs at a differential input of +differential and -differential."""
+    if not differential > 0:
+        raise ModelError("balance: the differential input must be positive")
+    return zero_crossing(-differential, low_output, differential, high_output)
+
+
+def step_threshold(levels, outputs, logic_level):
+    """Input where a clocked comparator's output changes, midway between the two steps around it.
+
+    The levels must be monotonic and the output must change exactly once.
+    """
+    levels = np.asarray(levels, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or levels.shape != outputs.shape:
+        raise ModelError("staircase: levels and outputs differ in length or are too few")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(outputs)) and np.isfinite(logic_level)):
+        raise ModelError("staircase: non-finite level or output")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ModelError("staircase: the input levels are not monotonic")
+    changes = np.flatnonzero(np.diff(outputs > logic_level))
+    if changes.size != 1:
+        raise ModelError(f"staircase: the output changes {changes.size} times, once expected")
+    index = changes[0]
+    return float((levels[index] + levels[index + 1]) / 2)
+
+
+def quadrature(values):
+    """Root of the sum of squares."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("quadrature: empty or non-finite list")
+    return float(np.sqrt(np.sum(values ** 2)))

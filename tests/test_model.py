@@ -316,3 +316,255 @@ def test_empty_worst_fails():
         model.worst_sample([])
     with pytest.raises(ModelError):
         model.worst_sample([3.0, np.nan])
+
+
+# Noise integration
+
+GRID = np.logspace(1, 5, 81)
+
+
+def test_white_noise_integrates_over_the_band():
+    density = np.full(GRID.size, 100e-9)
+    expected = 100e-9 * np.sqrt(GRID[-1] - GRID[0])
+    print(f"white 100 nV/rtHz from 10 Hz to 100 kHz, expected {expected * 1e6:.3f} uVrms")
+    assert model.integrate_noise(GRID, density) == pytest.approx(expected, rel=1e-12)
+
+
+def test_trapezoid_is_exact_for_a_power_linear_in_frequency():
+    power = 1e-14 + 3e-19 * GRID
+    expected = 1e-14 * (GRID[-1] - GRID[0]) + 1.5e-19 * (GRID[-1] ** 2 - GRID[0] ** 2)
+    assert model.integrate_noise(GRID, np.sqrt(power)) == pytest.approx(np.sqrt(expected), rel=1e-9)
+    assert model.integrate_power(GRID, power) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_the_log_of_the_band():
+    dense = np.logspace(1, 5, 4001)
+    density = np.sqrt(1e-12 / dense)
+    expected = np.sqrt(1e-12 * np.log(1e4))
+    assert model.integrate_noise(dense, density) == pytest.approx(expected, rel=1e-4)
+
+
+BAD_SPECTRA = [
+    ("empty", [], []),
+    ("one point", [10.0], [1e-7]),
+    ("wrong length", GRID, np.full(GRID.size - 1, 1e-7)),
+    ("non-finite density", GRID, np.r_[np.full(GRID.size - 1, 1e-7), np.nan]),
+    ("non-finite frequency", np.r_[GRID[:-1], np.inf], np.full(GRID.size, 1e-7)),
+    ("unsorted", GRID[::-1], np.full(GRID.size, 1e-7)),
+    ("repeated frequency", np.r_[GRID[:1], GRID[:-1]], np.full(GRID.size, 1e-7)),
+    ("zero frequency", np.r_[0.0, GRID[1:]], np.full(GRID.size, 1e-7)),
+    ("negative frequency", np.r_[-10.0, GRID[1:]], np.full(GRID.size, 1e-7)),
+    ("negative density", GRID, np.r_[-1e-7, np.full(GRID.size - 1, 1e-7)]),
+    ("garbled", GRID, ["1e-7"] * (GRID.size - 1) + ["noise"]),
+]
+
+
+@pytest.mark.parametrize("label, frequencies, density", BAD_SPECTRA, ids=[case[0] for case in BAD_SPECTRA])
+def test_bad_spectrum_fails(label, frequencies, density):
+    print(f"integrating a spectrum that is {label}")
+    with pytest.raises(ModelError):
+        model.integrate_noise(frequencies, density)
+
+
+def test_grids_must_agree():
+    assert np.array_equal(model.common_grid([GRID, GRID.copy()]), GRID)
+    with pytest.raises(ModelError):
+        model.common_grid([GRID, GRID[:-1]])
+    with pytest.raises(ModelError):
+        model.common_grid([GRID, GRID * 1.001])
+    with pytest.raises(ModelError):
+        model.common_grid([])
+
+
+# Bias lines and the chain
+
+def correlated_lines(scale):
+    """Densities of a = s + n1, b = scale s + n2 and a - b, with s, n1 and n2 independent."""
+    common, first, second = 4e-14, 1e-14, 2e-14
+    densities = (np.sqrt(common + first), np.sqrt(scale ** 2 * common + second),
+                 np.sqrt((1 - scale) ** 2 * common + first + second))
+    return [np.full(GRID.size, value) for value in densities], scale * common
+
+
+@pytest.mark.parametrize("scale", [0.5, -0.5, 2.0])
+def test_cross_density_of_correlated_lines(scale):
+    (first, second, difference), expected = correlated_lines(scale)
+    print(f"second line carries {scale} times the common source, expected cross density {expected:.3g} V^2/Hz")
+    cross = model.cross_density(GRID, first, second, difference)
+    assert cross == pytest.approx(np.full(GRID.size, expected), rel=1e-9)
+
+
+def test_cross_density_above_full_correlation_fails():
+    line = np.full(GRID.size, 1e-7)
+    assert model.cross_density(GRID, line, line, np.zeros(GRID.size)) == pytest.approx(line ** 2)
+    with pytest.raises(ModelError):
+        model.cross_density(GRID, line, line * 0.5, np.zeros(GRID.size))
+    with pytest.raises(ModelError):
+        model.cross_density(GRID, line, line, line * 2.5)
+
+
+def test_bias_matrix_holds_powers_and_cross_density():
+    (first, second, difference), expected = correlated_lines(-0.5)
+    bias = model.BiasNoise.from_densities(GRID, {"pbias": first, "pcas": second}, {("pbias", "pcas"): difference})
+    assert bias.lines == ("pbias", "pcas")
+    assert bias.matrix[:, 0, 0] == pytest.approx(first ** 2)
+    assert bias.matrix[:, 1, 1] == pytest.approx(second ** 2)
+    assert bias.matrix[:, 0, 1] == pytest.approx(np.full(GRID.size, expected))
+    assert bias.matrix[:, 1, 0] == pytest.approx(np.full(GRID.size, expected))
+
+
+def test_bias_matrix_refuses_unknown_lines():
+    line = np.full(GRID.size, 1e-7)
+    with pytest.raises(ModelError):
+        model.BiasNoise.from_densities(GRID, {})
+    with pytest.raises(ModelError):
+        model.BiasNoise.from_densities(GRID, {"pbias": line}, {("pbias", "kick"): line})
+    with pytest.raises(ModelError):
+        model.BiasNoise.from_densities(GRID, {"pbias": line[:-1]})
+
+
+def flat(value):
+    return np.full(GRID.size, value, dtype=complex)
+
+
+def one_line_bias(density=1e-6):
+    return model.BiasNoise.from_densities(GRID, {"pbias": np.full(GRID.size, density)})
+
+
+def quiet_block(name, transfer, gain=None, own=0.0):
+    return model.NoiseBlock(name, np.full(GRID.size, own), {"pbias": flat(transfer)},
+                            None if gain is None else flat(gain))
+
+
+def test_bias_transfers_add_as_amplitudes():
+    same = model.chain_noise(one_line_bias(), [quiet_block("first", 0.1), quiet_block("second", 0.1, 1.0)])
+    opposite = model.chain_noise(one_line_bias(), [quiet_block("first", 0.1), quiet_block("second", -0.1, 1.0)])
+    print(f"equal transfers give {same.density[0] * 1e9:.1f} nV/rtHz, opposite ones {opposite.density[0] * 1e9:.3f}")
+    assert same.density == pytest.approx(np.full(GRID.size, 0.2e-6), rel=1e-12)
+    assert opposite.density == pytest.approx(np.zeros(GRID.size), abs=1e-15)
+
+
+def test_bias_transfer_in_quadrature_phase():
+    blocks = [quiet_block("first", 0.3), quiet_block("second", 0.4j, 1.0)]
+    assert model.chain_noise(one_line_bias(), blocks).density[0] == pytest.approx(0.5e-6, rel=1e-12)
+
+
+def test_upstream_bias_passes_the_later_gains():
+    blocks = [quiet_block("first", 0.1), quiet_block("second", 0.0, 2.0), quiet_block("third", 0.05, -3.0)]
+    budget = model.chain_noise(one_line_bias(), blocks)
+    assert budget.density[0] == pytest.approx(abs(0.1 * 2.0 * -3.0 + 0.05) * 1e-6, rel=1e-12)
+
+
+def test_own_noise_adds_as_power_through_the_later_gains():
+    blocks = [quiet_block("first", 0.0, own=30e-9), quiet_block("second", 0.0, 2.0, own=40e-9),
+              quiet_block("third", 0.0, 0.5j, own=10e-9)]
+    budget = model.chain_noise(one_line_bias(), blocks)
+    parts = {name: np.sqrt(power[0]) for name, power in budget.parts.items()}
+    assert parts["first"] == pytest.approx(30e-9, rel=1e-12)
+    assert parts["second"] == pytest.approx(20e-9, rel=1e-12)
+    assert parts["third"] == pytest.approx(10e-9, rel=1e-12)
+    assert budget.density[0] == pytest.approx(np.sqrt(30 ** 2 + 20 ** 2 + 10 ** 2) * 1e-9, rel=1e-12)
+    shares = budget.shares()
+    assert sum(shares.values()) == pytest.approx(100.0)
+    assert shares["first"] == pytest.approx(100 * 900 / 1400, rel=1e-9)
+    assert shares[model.BIAS_PART] == pytest.approx(0.0, abs=1e-12)
+    assert budget.rms("second") == pytest.approx(20e-9 * np.sqrt(GRID[-1] - GRID[0]), rel=1e-9)
+
+
+@pytest.mark.parametrize("correlation", [0.8, -0.8])
+def test_two_correlated_lines(correlation):
+    density = np.full(GRID.size, 1e-6)
+    difference = np.full(GRID.size, np.sqrt(2 * (1 - correlation)) * 1e-6)
+    bias = model.BiasNoise.from_densities(GRID, {"pbias": density, "pcas": density}, {("pbias", "pcas"): difference})
+    block = model.NoiseBlock("stage", np.zeros(GRID.size), {"pbias": flat(1.0), "pcas": flat(1.0)})
+    budget = model.chain_noise(bias, [block])
+    assert budget.density[0] == pytest.approx(np.sqrt(2 + 2 * correlation) * 1e-6, rel=1e-9)
+
+
+def test_broken_chain_fails():
+    bias = one_line_bias()
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [quiet_block("first", 0.1), quiet_block("second", 0.1)])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [quiet_block("first", 0.1), quiet_block("first", 0.1, 1.0)])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [model.NoiseBlock("first", np.zeros(GRID.size), {"pcas": flat(0.1)})])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [model.NoiseBlock("first", np.zeros(GRID.size - 1), {"pbias": flat(0.1)})])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [quiet_block("first", 0.1), quiet_block("second", np.nan, 1.0)])
+    with pytest.raises(ModelError):
+        model.chain_noise(bias, [quiet_block("first", 0.1, own=-1e-9)])
+
+
+def test_largest_part_in_both_orders():
+    shares = {"bias": 70.0, "junction": 8.0, "stage1": 12.0}
+    assert model.largest_part(shares) == "bias"
+    assert model.largest_part(dict(reversed(list(shares.items())))) == "bias"
+    with pytest.raises(ModelError):
+        model.largest_part({})
+    with pytest.raises(ModelError):
+        model.largest_part({"bias": np.nan})
+
+
+# Comparator offset
+
+@pytest.mark.parametrize("offset, gain", [(0.1e-3, 8.0), (-0.1e-3, 8.0), (0.25e-3, -3.0)])
+def test_balance_offset_of_a_linear_preamp(offset, gain):
+    differential = 1e-3
+    high = gain * (differential - offset)
+    low = gain * (-differential - offset)
+    print(f"preamp gain {gain}, offset {offset * 1e3:+.2f} mV")
+    assert model.balance_offset(high, low, differential) == pytest.approx(offset, rel=1e-9)
+
+
+def test_balance_offset_refuses_garbled_points():
+    with pytest.raises(ModelError):
+        model.balance_offset(1e-3, 1e-3, 1e-3)
+    with pytest.raises(ModelError):
+        model.balance_offset(np.nan, -1e-3, 1e-3)
+    with pytest.raises(ModelError):
+        model.balance_offset(1e-3, -1e-3, 0.0)
+    with pytest.raises(ModelError):
+        model.zero_crossing(1e-3, -1.0, -1e-3, 1.0)
+
+
+STEPS = 0.3e-3 - 20e-6 * np.arange(31)
+
+
+@pytest.mark.parametrize("threshold", [0.05e-3, -0.11e-3])
+def test_step_threshold_in_both_directions(threshold):
+    outputs = np.where(STEPS > threshold, 1.2, 0.0)
+    index = np.flatnonzero(STEPS > threshold)[-1]
+    expected = (STEPS[index] + STEPS[index + 1]) / 2
+    assert model.step_threshold(STEPS, outputs, 0.6) == pytest.approx(expected, abs=1e-15)
+    assert model.step_threshold(STEPS[::-1], outputs[::-1], 0.6) == pytest.approx(expected, abs=1e-15)
+    assert abs(expected - threshold) <= 10e-6
+
+
+@pytest.mark.parametrize("damage", ["never", "twice", "unsorted", "short", "nan"])
+def test_bad_staircase_fails(damage):
+    levels, outputs = STEPS.copy(), np.where(STEPS > 0.0, 1.2, 0.0)
+    if damage == "never":
+        outputs[:] = 1.2
+    elif damage == "twice":
+        outputs[3] = 0.0
+    elif damage == "unsorted":
+        levels[[4, 5]] = levels[[5, 4]]
+    elif damage == "short":
+        outputs = outputs[:-1]
+    else:
+        outputs[7] = np.nan
+    print(f"reading a staircase that is {damage}")
+    with pytest.raises(ModelError):
+        model.step_threshold(levels, outputs, 0.6)
+
+
+def test_quadrature_sum():
+    assert model.quadrature([3e-4, -4e-4]) == pytest.approx(5e-4, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.quadrature([])
+    with pytest.raises(ModelError):
+        model.quadrature([1e-4, np.inf])
