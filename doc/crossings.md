@@ -187,7 +187,7 @@ The isq_bias operating point returns the zero-current state at slow_cold and 2.2
 The crossings cover only the shortest bench of each block and the start-up, line and stability benches of the whole reference. These were not run at the crossings:
 
 - The search, drift, zero_tc, trim, model, idd and noise benches of the CI configuration. The search_corners, drift and trim rows are therefore not judged at any crossing.
-- The longer block benches (cmp_offset, cmp_enable, cmp_kickback, isq_bias_line and ptat_stability).
+- The longer block benches (cmp_offset, since replaced by the comparator run of the model bench, cmp_enable, cmp_kickback, isq_bias_line and ptat_stability).
 - Mismatch samples. Every run is the nominal draw.
 - A typical crossing (tt MOS with passives at an extreme, or tt at 2.2 V and 3.6 V).
 

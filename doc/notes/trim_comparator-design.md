@@ -21,3 +21,5 @@ cmp_offset at tt first gave 0.76 mV sigma. The 5 um2 preamp diodes alone added 0
 ## Settling after enable
 
 The input pair sits in wells tied to the tail node, so the tail carries the gate-to-well capacitance of both 1500 um2 devices and takes about 8 us to charge after en rises. The inp gate now joins the pair only at the first clock edge after enable, as described in the trim comparator enable and disable notes, so the tail settles while both gates sit on inn.
+
+The cmp_offset block bench that gave these figures has since been replaced by the comparator mismatch run of the model bench, which biases the comparator from isq_bias, puts its inputs at the trim target and takes every device's sigma from the kit's mismatch coefficients. It gives 0.244 mV at 27 C with the process and supply of tt, slow_cold and fast_hot (schematic, `signoff sim signoff/rumtrimref.toml model --corner CORNER`). The old deck fed both bias pins from one ideal 100 nA leg, held its inputs at 0.5 V and resolved the cross pair on a 25 uV staircase, coarser than the shift it measured.
