@@ -30,6 +30,10 @@ JUNCTION_UNITS = 10
 DIVIDER_TOP = ("30u", "8.5u")
 DIVIDER_BOTTOM = ("144u", "8.5u")
 KICK_CAP_SIDE = "36u"
+FILTER_L = "100u"
+FILTER_CAPS = 1
+FILTER_CAP_SIDE = "70u"
+RELEASE_CAP_SIDE = "40u"
 
 # Unit leg of the bias convention
 UNIT_W = 2
@@ -158,12 +162,12 @@ def isq_bias():
               "triode under MN2, carries 2 I; S equal to MN2")
 
     # Output mirror onto the chip's pbias
-    unit_leg(sheet, 1500, -600, "O", "pbias", "pbias", units=OUTPUT_UNITS,
+    unit_leg(sheet, 1500, -600, "O", "pbias_diode", "pbias_diode", units=OUTPUT_UNITS,
              notes=("%d unit legs as one: the output diode drives about 8 pF of unit-leg gates" % OUTPUT_UNITS,
                     "cascode of the output diode, as in a unit leg"))
     sheet.mos("sg13_hv_nmos", 1500, -200, "MNO", "160u", "4u", {"d": "dno", "g": "vn", "s": "vss", "b": "vss"},
               "copy of MN4: sinks %d units from the output diode" % OUTPUT_UNITS, ng=8)
-    sheet.mos("sg13_hv_nmos", 1500, -360, "MNOC", "16u", "2u", {"d": "pbias", "g": "vcb", "s": "dno", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 1500, -360, "MNOC", "16u", "2u", {"d": "pbias_diode", "g": "vcb", "s": "dno", "b": "vss"},
               "cascode at the density of MN5C: MNO's drain sits near vn, as MN4's does", ng=2)
 
     # Cascode bias
@@ -199,16 +203,60 @@ def isq_bias():
               "start-up: pulls pcore low while the loop is off")
     sheet.mos("sg13_hv_nmos", 3000, -400, "MNS2", "0.5u", "2u", {"d": "pcas", "g": "st", "s": "vss", "b": "vss"},
               "start-up: pulls pcas low, the cascodes block otherwise")
-    sheet.mos("sg13_hv_nmos", 3000, -200, "MNS3", "0.5u", "2u", {"d": "pbias", "g": "st", "s": "vss", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 3000, -200, "MNS3", "0.5u", "2u", {"d": "pbias_diode", "g": "st", "s": "vss", "b": "vss"},
               "start-up: pulls pbias low, MNO alone slews it for 20 us at slow_cold")
 
     # Mirror precharge, held while the loop starts and after each supply step
     sheet.mos("sg13_hv_nmos", 3000, 0, "MNKR", "2u", "1u", {"d": "kick", "g": "st", "s": "vss", "b": "vss"},
               "resets kick while the start-up branch is active")
-    unit_leg(sheet, 4000, -600, "K", "pbias", "kick",
+    unit_leg(sheet, 4000, -600, "K", "pbias_diode", "kick",
              notes=("one unit leg charges kick: about 25 us from 0 to 3.3 V", "unit leg cascode"))
     sheet.cmim(4000, 0, "CKICK", KICK_CAP_SIDE, KICK_CAP_SIDE, "kick", "vss",
                "about 2 pF on vss: kick lags a fast supply step, so the stage mirrors are precharged again")
+
+    # Low-pass filter on pbias
+    sheet.mos("sg13_hv_pmos", 5500, -600, "MPF", "0.3u", FILTER_L,
+              {"d": "pbias", "g": "vss", "s": "pbias_diode", "b": "pbias_diode"},
+              "triode, gate on vss: about 4.4 Mohm at tt and 11 Mohm at 2.2 V")
+    sheet.text(5560, -560, "Keep this resistor small. ngspice's gmin draws about 70 pA from pbias at 3.3 V, and a "
+               "70 Mohm stack turned that into a 6 mV pbias error and a trim code two steps off")
+    sheet.mos("sg13_hv_pmos", 6000, -600, "MPFB", "1u", "1u",
+              {"d": "pbias", "g": "bypass_gate", "s": "pbias_diode", "b": "pbias_diode"},
+              "bypass of the filter while bypass_gate is low")
+    sheet.mos("sg13_hv_nmos", 6000, -200, "MNFB", "0.5u", "1u",
+              {"d": "pbias", "g": "bypass", "s": "pbias_diode", "b": "vss"},
+              "NMOS half of the bypass: it empties the filter when vdd dips, so kick times the restart as before. "
+              "The PMOS alone let pbias sit at -0.36 V and VREF peaked at 108% after a dip at 2.2 V")
+    for i in range(FILTER_CAPS):
+        sheet.cmim(6500 + 300 * i, 0, "CF%d" % (i + 1), FILTER_CAP_SIDE, FILTER_CAP_SIDE, "pbias", "vdd",
+                   "about 7 pF, bottom plate on vdd" if i == 0 else "")
+    sheet.text(5500, 440, "The filter wells sit on pbias_diode, so no junction on pbias is reverse biased")
+
+    # Filter bypass release, well after kick
+    sheet.mos("sg13_hv_nmos", 7000, 0, "MNRL", "2u", "1u", {"d": "release", "g": "st", "s": "vss", "b": "vss"},
+              "resets release while the start-up branch is active")
+    leg(sheet, 7000, -600, "L", "pbias_diode", "release", ("0.5u", UNIT_SOURCE_L), ("0.5u", UNIT_CASCODE_L),
+        ("quarter unit leg: the bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after the bias starts at tt",
+         "unit leg cascode"))
+    sheet.cmim(7000, 200, "CREL", RELEASE_CAP_SIDE, RELEASE_CAP_SIDE, "release", "vss",
+               "about 2.4 pF on vss: release lags a fast supply step as kick does")
+    sheet.text(7060, 300, "The bypass must stay closed until the stages have settled, because the filter "
+               "keeps any pbias error at release for a long time at slow_cold")
+
+    # Bypass gate, a current-starved inverter and a plain one
+    sheet.mos("sg13_hv_pmos", 7500, -600, "MPB1", "1u", "1u", {"d": "bypass", "g": "release", "s": "vdd", "b": "vdd"},
+              "switches at release = vdd - |Vt|: a threshold near pbias_diode missed the bypass after a dip at 2.2 V")
+    sheet.mos("sg13_hv_nmos", 7500, -200, "MNB1", "1u", "4u", {"d": "bypass", "g": "vn", "s": "vss", "b": "vss"},
+              "about 2.5 nA, a copy of MN4 at 1/160")
+    sheet.mos("sg13_hv_pmos", 8000, -760, "MPBL", "0.3u", "200u",
+              {"d": "mbl", "g": "pbias_diode", "s": "vdd", "b": "vdd"},
+              "about 1.5 nA: bypass_gate rises over tens of us, so the switches open slowly. "
+              "A fast edge put 1.3 mV of charge into pbias at tt, this one 0.2 mV")
+    sheet.mos("sg13_hv_pmos", 8000, -600, "MPB2", "0.5u", "20u",
+              {"d": "bypass_gate", "g": "bypass", "s": "mbl", "b": "vdd"},
+              "L 20u slows the edge: at 1u the transient operating point stopped with timestep too small")
+    sheet.mos("sg13_hv_nmos", 8000, -200, "MNB2", "0.5u", "20u", {"d": "bypass_gate", "g": "bypass", "s": "vss", "b": "vss"},
+              "plain inverter: it pulls bypass_gate low after a dip before vn has returned")
 
     # Comparator bias, a line pair of its own
     unit_leg(sheet, 4500, -600, "Q", "pbias_cmp", "pbias_cmp", units=2,
@@ -229,7 +277,8 @@ def isq_bias():
     nets = [("pbias", "50f"), ("pcas", "50f"), ("pcore", "10f"), ("vg", "5f"), ("vx", "5f"), ("vn", "10f"),
             ("st", "5f"), ("md", "10f"), ("ma", "2f"), ("mb", "2f"), ("mo", "2f"), ("vcb", "10f"), ("vc1", "2f"),
             ("me", "2f"), ("dn5", "2f"), ("dno", "2f"), ("dnc", "2f"), ("kick", "10f"), ("mk", "2f"),
-            ("pbias_cmp", "20f"), ("pcas_cmp", "20f"), ("mq", "2f"), ("dnq", "2f"), ("dnr", "2f")]
+            ("pbias_cmp", "20f"), ("pcas_cmp", "20f"), ("mq", "2f"), ("dnq", "2f"), ("dnr", "2f"),
+            ("pbias_diode", "10f"), ("release", "10f"), ("ml", "2f"), ("bypass", "5f"), ("bypass_gate", "10f"), ("mbl", "2f")]
     for i, (net, value) in enumerate(nets):
         sheet.wire_load(150 * i, 400, "CW%d" % (i + 1), net, value)
     sheet.text(0, 520, "CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with "

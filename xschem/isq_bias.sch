@@ -79,12 +79,12 @@ C {lab_pin.sym} 520 0 0 1 {name=l44 lab=vss}
 T {triode under MN2, carries 2 I; S equal to MN2} 560 -20 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -600 0 0 {name=MPOS l=20u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -570 0 1 {name=l45 lab=mo}
-C {lab_pin.sym} 1480 -600 0 0 {name=l46 lab=pbias}
+C {lab_pin.sym} 1480 -600 0 0 {name=l46 lab=pbias_diode}
 C {lab_pin.sym} 1520 -630 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1520 -600 0 1 {name=l48 lab=vdd}
 T {4 unit legs as one: the output diode drives about 8 pF of unit-leg gates} 1560 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -480 0 0 {name=MPOC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -450 0 1 {name=l49 lab=pbias}
+C {lab_pin.sym} 1520 -450 0 1 {name=l49 lab=pbias_diode}
 C {lab_pin.sym} 1480 -480 0 0 {name=l50 lab=pcas}
 C {lab_pin.sym} 1520 -510 0 1 {name=l51 lab=mo}
 C {lab_pin.sym} 1520 -480 0 1 {name=l52 lab=vdd}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1520 -170 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 -200 0 1 {name=l56 lab=vss}
 T {copy of MN4: sinks 4 units from the output diode} 1560 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -360 0 0 {name=MNOC l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -390 0 1 {name=l57 lab=pbias}
+C {lab_pin.sym} 1520 -390 0 1 {name=l57 lab=pbias_diode}
 C {lab_pin.sym} 1480 -360 0 0 {name=l58 lab=vcb}
 C {lab_pin.sym} 1520 -330 0 1 {name=l59 lab=dno}
 C {lab_pin.sym} 1520 -360 0 1 {name=l60 lab=vss}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 3020 -370 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 3020 -400 0 1 {name=l114 lab=vss}
 T {start-up: pulls pcas low, the cascodes block otherwise} 3060 -420 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -200 0 0 {name=MNS3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -230 0 1 {name=l115 lab=pbias}
+C {lab_pin.sym} 3020 -230 0 1 {name=l115 lab=pbias_diode}
 C {lab_pin.sym} 2980 -200 0 0 {name=l116 lab=st}
 C {lab_pin.sym} 3020 -170 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 3020 -200 0 1 {name=l118 lab=vss}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 3020 0 0 1 {name=l122 lab=vss}
 T {resets kick while the start-up branch is active} 3060 -20 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -600 0 0 {name=MPKS l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -570 0 1 {name=l123 lab=mk}
-C {lab_pin.sym} 3980 -600 0 0 {name=l124 lab=pbias}
+C {lab_pin.sym} 3980 -600 0 0 {name=l124 lab=pbias_diode}
 C {lab_pin.sym} 4020 -630 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 4020 -600 0 1 {name=l126 lab=vdd}
 T {one unit leg charges kick: about 25 us from 0 to 3.3 V} 4060 -620 0 0 0.20 0.20 {}
@@ -210,143 +210,244 @@ C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CKICK model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 4000 -30 0 0 {name=l131 lab=kick}
 C {lab_pin.sym} 4000 30 0 0 {name=l132 lab=vss}
 T {about 2 pF on vss: kick lags a fast supply step, so the stage mirrors are precharged again} 4030 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -600 0 0 {name=MPF l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5520 -570 0 1 {name=l133 lab=pbias}
+C {lab_pin.sym} 5480 -600 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 5520 -630 0 1 {name=l135 lab=pbias_diode}
+C {lab_pin.sym} 5520 -600 0 1 {name=l136 lab=pbias_diode}
+T {triode, gate on vss: about 4.4 Mohm at tt and 11 Mohm at 2.2 V} 5560 -620 0 0 0.20 0.20 {}
+T {Keep this resistor small. ngspice's gmin draws about 70 pA from pbias at 3.3 V, and a 70 Mohm stack turned that into a 6 mV pbias error and a trim code two steps off} 5560 -560 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -600 0 0 {name=MPFB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -570 0 1 {name=l137 lab=pbias}
+C {lab_pin.sym} 5980 -600 0 0 {name=l138 lab=bypass_gate}
+C {lab_pin.sym} 6020 -630 0 1 {name=l139 lab=pbias_diode}
+C {lab_pin.sym} 6020 -600 0 1 {name=l140 lab=pbias_diode}
+T {bypass of the filter while bypass_gate is low} 6060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -200 0 0 {name=MNFB l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -230 0 1 {name=l141 lab=pbias}
+C {lab_pin.sym} 5980 -200 0 0 {name=l142 lab=bypass}
+C {lab_pin.sym} 6020 -170 0 1 {name=l143 lab=pbias_diode}
+C {lab_pin.sym} 6020 -200 0 1 {name=l144 lab=vss}
+T {NMOS half of the bypass: it empties the filter when vdd dips, so kick times the restart as before. The PMOS alone let pbias sit at -0.36 V and VREF peaked at 108% after a dip at 2.2 V} 6060 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 6500 0 0 0 {name=CF1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 6500 -30 0 0 {name=l145 lab=pbias}
+C {lab_pin.sym} 6500 30 0 0 {name=l146 lab=vdd}
+T {about 7 pF, bottom plate on vdd} 6530 -20 0 0 0.20 0.20 {}
+T {The filter wells sit on pbias_diode, so no junction on pbias is reverse biased} 5500 440 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 0 0 0 {name=MNRL l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 -30 0 1 {name=l147 lab=release}
+C {lab_pin.sym} 6980 0 0 0 {name=l148 lab=st}
+C {lab_pin.sym} 7020 30 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 7020 0 0 1 {name=l150 lab=vss}
+T {resets release while the start-up branch is active} 7060 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -600 0 0 {name=MPLS l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -570 0 1 {name=l151 lab=ml}
+C {lab_pin.sym} 6980 -600 0 0 {name=l152 lab=pbias_diode}
+C {lab_pin.sym} 7020 -630 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 7020 -600 0 1 {name=l154 lab=vdd}
+T {quarter unit leg: the bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after the bias starts at tt} 7060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -480 0 0 {name=MPLC l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -450 0 1 {name=l155 lab=release}
+C {lab_pin.sym} 6980 -480 0 0 {name=l156 lab=pcas}
+C {lab_pin.sym} 7020 -510 0 1 {name=l157 lab=ml}
+C {lab_pin.sym} 7020 -480 0 1 {name=l158 lab=vdd}
+T {unit leg cascode} 7060 -500 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 200 0 0 {name=CREL model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 7000 170 0 0 {name=l159 lab=release}
+C {lab_pin.sym} 7000 230 0 0 {name=l160 lab=vss}
+T {about 2.4 pF on vss: release lags a fast supply step as kick does} 7030 180 0 0 0.20 0.20 {}
+T {The bypass must stay closed until the stages have settled, because the filter keeps any pbias error at release for a long time at slow_cold} 7060 300 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7500 -600 0 0 {name=MPB1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7520 -570 0 1 {name=l161 lab=bypass}
+C {lab_pin.sym} 7480 -600 0 0 {name=l162 lab=release}
+C {lab_pin.sym} 7520 -630 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 7520 -600 0 1 {name=l164 lab=vdd}
+T {switches at release = vdd - |Vt|: a threshold near pbias_diode missed the bypass after a dip at 2.2 V} 7560 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7500 -200 0 0 {name=MNB1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7520 -230 0 1 {name=l165 lab=bypass}
+C {lab_pin.sym} 7480 -200 0 0 {name=l166 lab=vn}
+C {lab_pin.sym} 7520 -170 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 7520 -200 0 1 {name=l168 lab=vss}
+T {about 2.5 nA, a copy of MN4 at 1/160} 7560 -220 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -760 0 0 {name=MPBL l=200u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8020 -730 0 1 {name=l169 lab=mbl}
+C {lab_pin.sym} 7980 -760 0 0 {name=l170 lab=pbias_diode}
+C {lab_pin.sym} 8020 -790 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 8020 -760 0 1 {name=l172 lab=vdd}
+T {about 1.5 nA: bypass_gate rises over tens of us, so the switches open slowly. A fast edge put 1.3 mV of charge into pbias at tt, this one 0.2 mV} 8060 -780 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8000 -600 0 0 {name=MPB2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8020 -570 0 1 {name=l173 lab=bypass_gate}
+C {lab_pin.sym} 7980 -600 0 0 {name=l174 lab=bypass}
+C {lab_pin.sym} 8020 -630 0 1 {name=l175 lab=mbl}
+C {lab_pin.sym} 8020 -600 0 1 {name=l176 lab=vdd}
+T {L 20u slows the edge: at 1u the transient operating point stopped with timestep too small} 8060 -620 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8000 -200 0 0 {name=MNB2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8020 -230 0 1 {name=l177 lab=bypass_gate}
+C {lab_pin.sym} 7980 -200 0 0 {name=l178 lab=bypass}
+C {lab_pin.sym} 8020 -170 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 8020 -200 0 1 {name=l180 lab=vss}
+T {plain inverter: it pulls bypass_gate low after a dip before vn has returned} 8060 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -600 0 0 {name=MPQS l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -570 0 1 {name=l133 lab=mq}
-C {lab_pin.sym} 4480 -600 0 0 {name=l134 lab=pbias_cmp}
-C {lab_pin.sym} 4520 -630 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 4520 -600 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 4520 -570 0 1 {name=l181 lab=mq}
+C {lab_pin.sym} 4480 -600 0 0 {name=l182 lab=pbias_cmp}
+C {lab_pin.sym} 4520 -630 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 4520 -600 0 1 {name=l184 lab=vdd}
 T {2 unit legs: the comparator's own pbias diode, so its power-down switches load only this line} 4560 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -480 0 0 {name=MPQC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -450 0 1 {name=l137 lab=pbias_cmp}
-C {lab_pin.sym} 4480 -480 0 0 {name=l138 lab=pcas}
-C {lab_pin.sym} 4520 -510 0 1 {name=l139 lab=mq}
-C {lab_pin.sym} 4520 -480 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 4520 -450 0 1 {name=l185 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -480 0 0 {name=l186 lab=pcas}
+C {lab_pin.sym} 4520 -510 0 1 {name=l187 lab=mq}
+C {lab_pin.sym} 4520 -480 0 1 {name=l188 lab=vdd}
 T {unit leg cascode} 4560 -500 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -200 0 0 {name=MNQ l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -230 0 1 {name=l141 lab=dnq}
-C {lab_pin.sym} 4480 -200 0 0 {name=l142 lab=vn}
-C {lab_pin.sym} 4520 -170 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 4520 -200 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 4520 -230 0 1 {name=l189 lab=dnq}
+C {lab_pin.sym} 4480 -200 0 0 {name=l190 lab=vn}
+C {lab_pin.sym} 4520 -170 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 4520 -200 0 1 {name=l192 lab=vss}
 T {half of MN4: sinks 2 units from the comparator diode} 4560 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -360 0 0 {name=MNQC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -390 0 1 {name=l145 lab=pbias_cmp}
-C {lab_pin.sym} 4480 -360 0 0 {name=l146 lab=vcb}
-C {lab_pin.sym} 4520 -330 0 1 {name=l147 lab=dnq}
-C {lab_pin.sym} 4520 -360 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 4520 -390 0 1 {name=l193 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -360 0 0 {name=l194 lab=vcb}
+C {lab_pin.sym} 4520 -330 0 1 {name=l195 lab=dnq}
+C {lab_pin.sym} 4520 -360 0 1 {name=l196 lab=vss}
 T {cascode at the density of MNOC} 4560 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -600 0 0 {name=MPR l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 -570 0 1 {name=l149 lab=pcas_cmp}
-C {lab_pin.sym} 4980 -600 0 0 {name=l150 lab=pcas_cmp}
-C {lab_pin.sym} 5020 -630 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 5020 -600 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 5020 -570 0 1 {name=l197 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -600 0 0 {name=l198 lab=pcas_cmp}
+C {lab_pin.sym} 5020 -630 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 5020 -600 0 1 {name=l200 lab=vdd}
 T {same as MPP: the comparator's own cascode bias} 5060 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MNR l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -230 0 1 {name=l153 lab=dnr}
-C {lab_pin.sym} 4980 -200 0 0 {name=l154 lab=vn}
-C {lab_pin.sym} 5020 -170 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 5020 -200 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 5020 -230 0 1 {name=l201 lab=dnr}
+C {lab_pin.sym} 4980 -200 0 0 {name=l202 lab=vn}
+C {lab_pin.sym} 5020 -170 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 5020 -200 0 1 {name=l204 lab=vss}
 T {same as MNC} 5060 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -360 0 0 {name=MNRC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -390 0 1 {name=l157 lab=pcas_cmp}
-C {lab_pin.sym} 4980 -360 0 0 {name=l158 lab=vcb}
-C {lab_pin.sym} 5020 -330 0 1 {name=l159 lab=dnr}
-C {lab_pin.sym} 5020 -360 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 5020 -390 0 1 {name=l205 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -360 0 0 {name=l206 lab=vcb}
+C {lab_pin.sym} 5020 -330 0 1 {name=l207 lab=dnr}
+C {lab_pin.sym} 5020 -360 0 1 {name=l208 lab=vss}
 T {same as MNCC} 5060 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l161 lab=pbias}
-C {lab_pin.sym} 0 430 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 0 370 0 0 {name=l209 lab=pbias}
+C {lab_pin.sym} 0 430 0 0 {name=l210 lab=vss}
 T {estimated wire load} 30 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 150 370 0 0 {name=l163 lab=pcas}
-C {lab_pin.sym} 150 430 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 150 370 0 0 {name=l211 lab=pcas}
+C {lab_pin.sym} 150 430 0 0 {name=l212 lab=vss}
 T {estimated wire load} 180 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l165 lab=pcore}
-C {lab_pin.sym} 300 430 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 300 370 0 0 {name=l213 lab=pcore}
+C {lab_pin.sym} 300 430 0 0 {name=l214 lab=vss}
 T {estimated wire load} 330 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 370 0 0 {name=l167 lab=vg}
-C {lab_pin.sym} 450 430 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 450 370 0 0 {name=l215 lab=vg}
+C {lab_pin.sym} 450 430 0 0 {name=l216 lab=vss}
 T {estimated wire load} 480 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l169 lab=vx}
-C {lab_pin.sym} 600 430 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 600 370 0 0 {name=l217 lab=vx}
+C {lab_pin.sym} 600 430 0 0 {name=l218 lab=vss}
 T {estimated wire load} 630 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 370 0 0 {name=l171 lab=vn}
-C {lab_pin.sym} 750 430 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 750 370 0 0 {name=l219 lab=vn}
+C {lab_pin.sym} 750 430 0 0 {name=l220 lab=vss}
 T {estimated wire load} 780 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 370 0 0 {name=l173 lab=st}
-C {lab_pin.sym} 900 430 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 900 370 0 0 {name=l221 lab=st}
+C {lab_pin.sym} 900 430 0 0 {name=l222 lab=vss}
 T {estimated wire load} 930 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 370 0 0 {name=l175 lab=md}
-C {lab_pin.sym} 1050 430 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1050 370 0 0 {name=l223 lab=md}
+C {lab_pin.sym} 1050 430 0 0 {name=l224 lab=vss}
 T {estimated wire load} 1080 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l177 lab=ma}
-C {lab_pin.sym} 1200 430 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1200 370 0 0 {name=l225 lab=ma}
+C {lab_pin.sym} 1200 430 0 0 {name=l226 lab=vss}
 T {estimated wire load} 1230 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 0 {name=l179 lab=mb}
-C {lab_pin.sym} 1350 430 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1350 370 0 0 {name=l227 lab=mb}
+C {lab_pin.sym} 1350 430 0 0 {name=l228 lab=vss}
 T {estimated wire load} 1380 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=l181 lab=mo}
-C {lab_pin.sym} 1500 430 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 1500 370 0 0 {name=l229 lab=mo}
+C {lab_pin.sym} 1500 430 0 0 {name=l230 lab=vss}
 T {estimated wire load} 1530 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 400 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1650 370 0 0 {name=l183 lab=vcb}
-C {lab_pin.sym} 1650 430 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 1650 370 0 0 {name=l231 lab=vcb}
+C {lab_pin.sym} 1650 430 0 0 {name=l232 lab=vss}
 T {estimated wire load} 1680 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 0 {name=l185 lab=vc1}
-C {lab_pin.sym} 1800 430 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 1800 370 0 0 {name=l233 lab=vc1}
+C {lab_pin.sym} 1800 430 0 0 {name=l234 lab=vss}
 T {estimated wire load} 1830 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1950 400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1950 370 0 0 {name=l187 lab=me}
-C {lab_pin.sym} 1950 430 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 1950 370 0 0 {name=l235 lab=me}
+C {lab_pin.sym} 1950 430 0 0 {name=l236 lab=vss}
 T {estimated wire load} 1980 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l189 lab=dn5}
-C {lab_pin.sym} 2100 430 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 2100 370 0 0 {name=l237 lab=dn5}
+C {lab_pin.sym} 2100 430 0 0 {name=l238 lab=vss}
 T {estimated wire load} 2130 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 370 0 0 {name=l191 lab=dno}
-C {lab_pin.sym} 2250 430 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 2250 370 0 0 {name=l239 lab=dno}
+C {lab_pin.sym} 2250 430 0 0 {name=l240 lab=vss}
 T {estimated wire load} 2280 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 370 0 0 {name=l193 lab=dnc}
-C {lab_pin.sym} 2400 430 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 2400 370 0 0 {name=l241 lab=dnc}
+C {lab_pin.sym} 2400 430 0 0 {name=l242 lab=vss}
 T {estimated wire load} 2430 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2550 400 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2550 370 0 0 {name=l195 lab=kick}
-C {lab_pin.sym} 2550 430 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 2550 370 0 0 {name=l243 lab=kick}
+C {lab_pin.sym} 2550 430 0 0 {name=l244 lab=vss}
 T {estimated wire load} 2580 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 400 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 370 0 0 {name=l197 lab=mk}
-C {lab_pin.sym} 2700 430 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 2700 370 0 0 {name=l245 lab=mk}
+C {lab_pin.sym} 2700 430 0 0 {name=l246 lab=vss}
 T {estimated wire load} 2730 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2850 400 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2850 370 0 0 {name=l199 lab=pbias_cmp}
-C {lab_pin.sym} 2850 430 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 2850 370 0 0 {name=l247 lab=pbias_cmp}
+C {lab_pin.sym} 2850 430 0 0 {name=l248 lab=vss}
 T {estimated wire load} 2880 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 400 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3000 370 0 0 {name=l201 lab=pcas_cmp}
-C {lab_pin.sym} 3000 430 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 3000 370 0 0 {name=l249 lab=pcas_cmp}
+C {lab_pin.sym} 3000 430 0 0 {name=l250 lab=vss}
 T {estimated wire load} 3030 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3150 400 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3150 370 0 0 {name=l203 lab=mq}
-C {lab_pin.sym} 3150 430 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 3150 370 0 0 {name=l251 lab=mq}
+C {lab_pin.sym} 3150 430 0 0 {name=l252 lab=vss}
 T {estimated wire load} 3180 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 400 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3300 370 0 0 {name=l205 lab=dnq}
-C {lab_pin.sym} 3300 430 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 3300 370 0 0 {name=l253 lab=dnq}
+C {lab_pin.sym} 3300 430 0 0 {name=l254 lab=vss}
 T {estimated wire load} 3330 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3450 400 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3450 370 0 0 {name=l207 lab=dnr}
-C {lab_pin.sym} 3450 430 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 3450 370 0 0 {name=l255 lab=dnr}
+C {lab_pin.sym} 3450 430 0 0 {name=l256 lab=vss}
 T {estimated wire load} 3480 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 400 0 0 {name=CW25 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 0 {name=l257 lab=pbias_diode}
+C {lab_pin.sym} 3600 430 0 0 {name=l258 lab=vss}
+T {estimated wire load} 3630 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3750 400 0 0 {name=CW26 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3750 370 0 0 {name=l259 lab=release}
+C {lab_pin.sym} 3750 430 0 0 {name=l260 lab=vss}
+T {estimated wire load} 3780 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 3900 400 0 0 {name=CW27 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3900 370 0 0 {name=l261 lab=ml}
+C {lab_pin.sym} 3900 430 0 0 {name=l262 lab=vss}
+T {estimated wire load} 3930 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 4050 400 0 0 {name=CW28 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4050 370 0 0 {name=l263 lab=bypass}
+C {lab_pin.sym} 4050 430 0 0 {name=l264 lab=vss}
+T {estimated wire load} 4080 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 400 0 0 {name=CW29 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4200 370 0 0 {name=l265 lab=bypass_gate}
+C {lab_pin.sym} 4200 430 0 0 {name=l266 lab=vss}
+T {estimated wire load} 4230 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 4350 400 0 0 {name=CW30 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4350 370 0 0 {name=l267 lab=mbl}
+C {lab_pin.sym} 4350 430 0 0 {name=l268 lab=vss}
+T {estimated wire load} 4380 380 0 0 0.20 0.20 {}
 T {CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with timestep too small on md during the 1 ms ramp at slow_cold} 0 520 0 0 0.20 0.20 {}
 T {Generated by xschem/generate_bias_cells.py} -400 -520 0 0 0.30 0.30 {}
