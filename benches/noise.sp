@@ -23,10 +23,26 @@ cload VREF 0 1p
 
 * integrate 10 Hz to 100 kHz
 .control
+
+* check that the bias has started
+* A reference left in its zero-current state is nearly silent, so its noise is not reported.
+set started = 0
+op
+let vref_op_mv = 1e3 * v(VREF)
+let start_error = abs(v(VREF) - v(VTRIM)) / v(VTRIM)
+echo "vref_op_mv = $&vref_op_mv"
+if start_error < 0.1
+  set started = 1
+end
+
 noise v(VREF) vvdd dec 20 10 100k
 setplot noise2
 let vn_uvrms = 1e6 * onoise_total
-echo "vn_uvrms = $&vn_uvrms"
+if $started = 1
+  echo "vn_uvrms = $&vn_uvrms"
+else
+  echo "noise bench: VREF is off the trim target by over 10% at the operating point, no noise figure"
+end
 
 * write the output noise density
 setplot noise1
