@@ -155,7 +155,10 @@ the leaf cells and the whole reference. No limit of the specification was eased 
      - Output noise of 160 uVrms at tt against the 60 uVrms stretch row. 134.5 uVrms of it
        is thermal noise of the isq_bias core, carried by pbias and pcas into all four tails.
      - Stretch row only
-     - Not yet fixed. Filtering of the bias lines, with a start-up bypass, is the planned fix.
+     - pbias leaves isq_bias through a 4.4 Mohm long PMOS and 7 pF of MIM, bypassed during
+       start-up and after a supply dip. The noise fell to 89.4 uVrms at tt (100.3 at
+       slow_cold). The rest is the divider and the pairs, 81.5 uVrms at tt with no bias noise
+       at all, so the row stays unmet (doc/notes on the output noise).
      - noise bench; pending row noise_stretch
    * - L4
      - The ceiling VBE_ext n/(n + 1) given for the nominal value leaves out the non-PTAT part
