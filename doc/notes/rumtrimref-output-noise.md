@@ -80,3 +80,11 @@ The drift row after the filter comes from `signoff sim signoff/rumtrimref.toml d
 ## Why 60 uVrms is out of reach
 
 The specification's stretch row asks for at most 60 uVrms. With the bias noise removed entirely, the ideal RC study still gives 81.5 uV at tt. That floor is the divider (39.9 uV) and the devices of the four pairs (33 to 40 uV each), which are mostly white channel noise up to the stage bandwidth near 60 kHz. It is set by the currents of the divider and the pairs, and a filter in isq_bias cannot reach it. An output filter on VREF must not slow the search, which gives VREF one and a half clock periods (15 us) to settle on each trial code, and it would need a change to the top netlist and the drawn trim stage, so none was tried. The best figure is therefore 89.4 uV at tt, 100.3 uV at slow_cold and 91.4 uV at fast_hot.
+
+## Simulator gmin on the filtered line
+
+After the filter was merged, the model bench at tt stopped with "VREF 0.580715 V from the plain operating point, 0.580538 V in the temperature sweep", because its guard against a false operating state allows 100 uV. In the plain operating point pbias sat 0.30 mV below pbias_diode, while the temperature sweep held them within 1 uV at 27 C. With `.option gmin=1e-15` the plain operating point gave 0.580538 V, with pbias within 9 uV of pbias_diode (hand runs of the bench's own decks at tt). The filter carries no DC current on silicon, so the error is the simulator's conductance across the filter's junctions.
+
+The configuration of the whole reference now sets gmin=1e-15 with its other simulator options. With it the start-up bench still met every row at the three corners (44.1 to 70.7 us, peaks 101.1 to 103.3% and 103.3 to 106.8% after the dip), and the model bench at tt gave 100% yield, 0.19 mV agreement and 87.5 uVrms of model noise against 89.4 uVrms on the transistors (`signoff sim signoff/rumtrimref.toml startup` and `model`, extracted core).
+
+The search bench at slow_cold and fast_hot (nominal draw) then found codes 11 and 20 as before, with -0.116 and -0.164% after the search. The VREF step at CMP_EN rose to 0.66% at slow_cold, from 0.48%, against the limit of 1% (`signoff sim signoff/rumtrimref.toml search --samples 0`).
