@@ -147,6 +147,8 @@ In normal operation TRIM_EN stays low and the trim array follows FUSE[4:0]. Hold
 
 DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up time is counted from the start of the ramp. The start-up testbench ramps VDD in 10 us and brings DVDD and the fuse levels up between 30 and 40 us. For about 25 us after the bias starts, isq_bias holds the mirrors of stages 2 to 4 above their operating points, so that VREF rises toward its final value with little overshoot.
 
+The bias line of the stages passes through a low-pass filter, which a bypass shorts while the bias starts. The bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after start-up at tt, and closes again when VDD returns from a dip. VREF is settled before the bypass opens, but its noise reaches the figure of the electrical characteristics only after the bypass has opened. If your loop is sensitive to the reference noise, let it settle for at least 300 us after VDD is up.
+
 ![Start-up waveform](datasheet_startup.png)
 
 *VREF during a 10 us VDD ramp to 2.2 V and to 3.6 V, with fuse codes 0 and 31, 1 pF load, and a dip of VDD to 0.5 V for 20 us at 150 us. The short pulse near the end of the ramp (at most 424 mV, at slow_cold and 3.6 V) stays below the final value. Extracted core, startup bench, `signoff sim signoff/rumtrimref.toml startup --corner tt,slow_cold,fast_hot -j 1`.*
