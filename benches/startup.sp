@@ -6,11 +6,13 @@ rumtrimref start-up
 * DVDD and the fuse levels are valid 40 us after VDD starts
 .param dvdd_start=30u dvdd_valid=40u fuse_level=0
 
-* Brown-out: VDD falls to 0.5 V at 150 us for 20 us, then ramps back in 10 us
-.param dip_level=0.5
+* Brown-out: VDD falls to 0.5 V at 800 us for 20 us, then ramps back in 10 us
+* The dip comes after the bias filter's bypass has opened at every corner, so that the dip
+* also empties the filter.
+.param dip_level=0.5 dip_start=800u
 
 * supplies: DC values for the operating point, ramps for the transient
-vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} 150u {vdd} 151u {dip_level} 171u {dip_level} 181u {vdd})
+vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start+1u} {dip_level} {dip_start+21u} {dip_level} {dip_start+31u} {vdd})
 vdvdd DVDD 0 dc {dvdd} pwl(0 0 {dvdd_start} 0 {dvdd_valid} {dvdd})
 vtrim_pin VTRIM 0 0
 
@@ -31,16 +33,16 @@ cload VREF 0 1p
 * Take the final value from operating points stepped down from 125 C and read at the corner's
 * temperature, because an operating point found from scratch when cold can land on a false state.
 .control
-save VREF
+save VREF xreference.xbias.bypass_gate
 dc temp 125 -40 -5
 wrdata startup_op_code0.dat v(VREF)
-tran 50n 300u
-wrdata startup_code0.dat v(VREF)
+tran 50n 950u
+wrdata startup_code0.dat v(VREF) v(xreference.xbias.bypass_gate)
 alterparam fuse_level=1
 reset
 dc temp 125 -40 -5
 wrdata startup_op_code31.dat v(VREF)
-tran 50n 300u
-wrdata startup_code31.dat v(VREF)
+tran 50n 950u
+wrdata startup_code31.dat v(VREF) v(xreference.xbias.bypass_gate)
 .endc
 .end

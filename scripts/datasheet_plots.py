@@ -112,7 +112,9 @@ def load_startup(runs, corners):
         for corner in corners:
             folder = runs.corner("startup", corner, vdd=vdd)
             for code in (0, 31):
-                curves[vdd, corner, code] = read_columns(folder / f"startup_code{code}.dat", 2, 0, 300e-6)
+                # keep VREF, the bypass gate of the bias filter is the third and fourth columns
+                columns = read_columns(folder / f"startup_code{code}.dat", 4, 0, 950e-6)
+                curves[vdd, corner, code] = columns[:2]
     return curves, folder.parent
 
 
@@ -188,7 +190,7 @@ def draw_startup(curves, source, path):
                       label=f"{corner}, code {code}")
         axes.set_title(f"VDD ramp to {vdd:g} V", fontsize=10)
         axes.set_xlabel("Time (us)")
-        axes.set_xlim(0, 300)
+        axes.set_xlim(0, 200)
         axes.grid(True, linewidth=0.3)
     panels[0].set_ylabel("VREF (mV)")
     handles, labels = panels[0].get_legend_handles_labels()
