@@ -19,7 +19,7 @@ VTRIM (tester, 1 kohm) ───────────────────
 
 isq_bias also drives two lines that the diagram leaves out. kick stays low for about 25 us after the bias starts, or after a fast return of VDD, and holds the mirror gates of stages 2 to 4 above their operating points, so VREF approaches its final value from below instead of overshooting (doc/notes on the VREF peak at power-up). pbias_cmp and pcas_cmp bias the comparator alone, so its power-down switches do not load the bias of the stages.
 
-pbias leaves isq_bias through a low-pass filter (a 4.4 Mohm long PMOS and 7 pF of MIM, corner near 2.4 kHz at tt), which keeps the noise of the bias core out of the four stage tails. A bypass shorts the filter while the bias starts and after a supply dip, and opens about 140 us (2.2 V) to 280 us (3.3 V) after start-up (doc/notes on the output noise).
+pbias leaves isq_bias through a low-pass filter (a 4.4 Mohm long PMOS and 7 pF of MIM, corner near 2.4 kHz at tt), which keeps the noise of the bias core out of the four stage tails. A bypass shorts the filter while the bias starts and after a supply dip, and opens 168 to 573 us after VDD starts to rise (gate of the bypass at 90% of VDD, startup bench at 2.2 and 3.6 V and three corners). VREF moves by at most 0.11% as it opens (doc/notes on the output noise).
 
 The leaf cells are xschem schematics in `xschem/`, typed out by the generator scripts beside them. The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
 

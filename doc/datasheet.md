@@ -147,7 +147,7 @@ In normal operation TRIM_EN stays low and the trim array follows FUSE[4:0]. Hold
 
 DVDD and the fuse levels must be valid within 40 us after VDD starts to rise, because the start-up time is counted from the start of the ramp. The start-up testbench ramps VDD in 10 us and brings DVDD and the fuse levels up between 30 and 40 us. For about 25 us after the bias starts, isq_bias holds the mirrors of stages 2 to 4 above their operating points, so that VREF rises toward its final value with little overshoot.
 
-The bias line of the stages passes through a low-pass filter, which a bypass shorts while the bias starts. The bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after start-up at tt, and closes again when VDD returns from a dip. VREF is settled before the bypass opens, but its noise reaches the figure of the electrical characteristics only after the bypass has opened. If your loop is sensitive to the reference noise, let it settle for at least 300 us after VDD is up.
+The bias line of the stages passes through a low-pass filter, which a bypass shorts while the bias starts. The bypass opens 168 to 573 us after VDD starts to rise (168 us at fast_hot and 2.2 V, 573 us at slow_cold and 3.6 V), and closes again when VDD returns from a dip. VREF has settled before the bypass opens and moves by at most 0.11% as it opens. Its noise reaches the figure of the electrical characteristics only after the bypass has opened, so if your loop is sensitive to the reference noise, allow 600 us after VDD starts to rise.
 
 ![Start-up waveform](datasheet_startup.png)
 
