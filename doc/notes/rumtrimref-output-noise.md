@@ -85,6 +85,8 @@ The specification's stretch row asks for at most 60 uVrms. With the bias noise r
 
 After the filter was merged, the model bench at tt stopped with "VREF 0.580715 V from the plain operating point, 0.580538 V in the temperature sweep", because its guard against a false operating state allows 100 uV. In the plain operating point pbias sat 0.30 mV below pbias_diode, while the temperature sweep held them within 1 uV at 27 C. With `.option gmin=1e-15` the plain operating point gave 0.580538 V, with pbias within 9 uV of pbias_diode (hand runs of the bench's own decks at tt). The filter carries no DC current on silicon, so the error is the simulator's conductance across the filter's junctions.
 
-The configuration of the whole reference now sets gmin=1e-15 with its other simulator options. With it the start-up bench still met every row at the three corners (44.1 to 70.7 us, peaks 101.1 to 103.3% and 103.3 to 106.8% after the dip), and the model bench at tt gave 100% yield, 0.19 mV agreement and 87.5 uVrms of model noise against 89.4 uVrms on the transistors (`signoff sim signoff/rumtrimref.toml startup` and `model`, extracted core).
+The configuration of the whole reference first set gmin=1e-15 with its other simulator options. The start-up bench still met every row at the three corners, and the model bench at tt gave 100% yield, 0.19 mV agreement and 87.5 uVrms of model noise against 89.4 uVrms on the transistors (`signoff sim signoff/rumtrimref.toml startup` and `model`, extracted core). In the CI run at commit 4b55f5e, however, the model bench at slow_cold ran past its 20 minutes. At -40 C nearly every altered operating point of its mismatch run failed Newton and fell back to the transient operating point, because gmin no longer held the nodes of the powered-down comparator and the open trim switches. The deck of that run took 110 s with the default gmin.
 
-The search bench at slow_cold and fast_hot (nominal draw) then found codes 11 and 20 as before, with -0.116 and -0.164% after the search. The VREF step at CMP_EN rose to 0.66% at slow_cold, from 0.48%, against the limit of 1% (`signoff sim signoff/rumtrimref.toml search --samples 0`).
+The configuration now sets gmin=1e-13. The plain operating point at tt then gives 0.580555 V, 17 uV from the sweep, with pbias 23 uV below pbias_diode, and the -40 C mismatch deck of slow_cold ran in 86 s with one transient fallback, the first (hand runs of the bench's own decks).
+
+The search bench at slow_cold and fast_hot (nominal draw, gmin=1e-15) found codes 11 and 20 as before, with -0.116 and -0.164% after the search. The VREF step at CMP_EN rose to 0.66% at slow_cold, from 0.48%, against the limit of 1% (`signoff sim signoff/rumtrimref.toml search --samples 0`).
