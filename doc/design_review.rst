@@ -187,6 +187,18 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        capacitance. The model bench then needed its own changes (doc/notes on fitting on the
        extracted core) to stay within its time.
      - lvs and pex of ptat_trim_stage in both configurations; model bench
+   * - D9
+     - Found in design. Behind the 4.4 Mohm bias filter, ngspice's default gmin of 1e-12 S
+       drew about 70 pA from pbias and held it 0.30 mV below the filter's input in a plain
+       operating point, 0.18 mV of VREF at tt, while the temperature sweep held them together.
+       A 70 Mohm filter tried first moved pbias by 6.3 mV and the searched code by two to
+       three steps.
+     - Moves the trim code in simulation only, and stopped the model bench's check of its
+       operating points
+     - The configuration of the whole reference sets gmin to 1e-13. 1e-15 removed the error
+       but stalled the mismatch runs at -40 C. The filter stays near 4 Mohm (doc/notes on the
+       output noise).
+     - model bench at every corner; search and start-up benches
 
 Review of the raised zero-TC voltage
 ------------------------------------
