@@ -90,3 +90,9 @@ The configuration of the whole reference first set gmin=1e-15 with its other sim
 The configuration now sets gmin=1e-13. The plain operating point at tt then gives 0.580555 V, 17 uV from the sweep, with pbias 23 uV below pbias_diode, and the -40 C mismatch deck of slow_cold ran in 86 s with one transient fallback, the first (hand runs of the bench's own decks).
 
 The search bench at slow_cold and fast_hot (nominal draw, gmin=1e-15) found codes 11 and 20 as before, with -0.116 and -0.164% after the search. The VREF step at CMP_EN rose to 0.66% at slow_cold, from 0.48%, against the limit of 1% (`signoff sim signoff/rumtrimref.toml search --samples 0`).
+
+## Open: a dip to 0.8 V
+
+The brown-out row dips VDD to 0.5 V, where the bias stops, so kick and release are both reset and the return looks like a first start-up. A dip to 0.8 V at 800 us, after the bypass has opened, is worse with the filter than without it. VREF peaks at 127.0% of final at fast_hot and 2.2 V (code 0), 121.2% at fast_hot and 3.6 V, 115.9% at tt and 2.2 V and 106.7% at slow_cold and 2.2 V, against 111.0% at fast_hot before the filter (extracted core, `signoff sim signoff/rumtrimref.toml startup --corner fast_hot,tt,slow_cold --at dip_level=0.8` at commit 2735ddb).
+
+In the fast_hot record at 2.2 V the gate of the bypass stays near 0.9 V through the dip, so the filter stays in while VDD is at 0.8 V. VREF reaches 680 mV at 827 us, during the return ramp, and the bypass closes only at about 830 us, once VDD is back. A fix must close the bypass, and repeat the mirror precharge, as soon as VDD falls, not when it returns. That needs a supply-dip detector in isq_bias and has not been made, so the case stays on the pending list.
