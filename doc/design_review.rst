@@ -141,7 +141,9 @@ the leaf cells and the whole reference. No limit of the specification was eased 
        isq_bias until a unit leg charges 2 pF on it, so every output approaches its final
        value from below. Peaks are now 100.0 to 106.7% of final on the ramps and 100.1 to
        102.3% after a dip to 0.5 V. A dip to 0.8 V at fast_hot still gives 126 to 128%,
-       listed as open.
+       listed as open. It fell to 111.0% with the later changes, and rose again to 127.0%
+       with the bias filter, whose bypass closes only once VDD is back (doc/notes on the
+       output noise).
      - startup bench (startup_peak and brownout_peak rows, codes 0 and 31, every corner)
    * - L2
      - In the typical search pcas fell by 127 mV when CMP_EN rose, and VREF moved from
