@@ -153,7 +153,7 @@ The bias line of the stages passes through a low-pass filter, which a bypass sho
 
 *VREF during a 10 us VDD ramp to 2.2 V and to 3.6 V, with fuse codes 0 and 31, 1 pF load, and a dip of VDD to 0.5 V for 20 us at 150 us. The short pulse near the end of the ramp (at most 424 mV, at slow_cold and 3.6 V) stays below the final value. Extracted core, startup bench, `signoff sim signoff/rumtrimref.toml startup --corner tt,slow_cold,fast_hot -j 1`.*
 
-The same precharge acts when VDD returns after a dip to 0.5 V. A dip to only 0.8 V is an open case. The bias keeps running at 0.8 V, so neither the mirror precharge nor the filter bypass is reset, and VREF peaks at 127.0% of final at fast_hot and 2.2 V, 121.2% at fast_hot and 3.6 V and 115.9% at tt and 2.2 V while VDD ramps back (extracted core, `signoff sim signoff/rumtrimref.toml startup --corner fast_hot,tt,slow_cold --at dip_level=0.8` at commit 2735ddb). If your supply can dip below the supply range without reaching 0.5 V, hold your loops until VREF has settled again, about 130 us after VDD returns.
+The same precharge acts when VDD returns after a dip to 0.5 V. A dip to only 0.8 V is an open case. The bias keeps running at 0.8 V, so neither the mirror precharge nor the filter bypass is reset, and VREF peaks at 127.0% of final at fast_hot and 2.2 V, 121.2% at fast_hot and 3.6 V and 115.9% at tt and 2.2 V while VDD ramps back (extracted core, `signoff sim signoff/rumtrimref.toml startup --corner fast_hot,tt,slow_cold --at dip_level=0.8` at commit 2735ddb). If your supply can dip below the supply range without reaching 0.5 V, hold your loops until VREF has settled again. It is back within 1% of final 41 to 132 us after the dip starts (132 us at slow_cold and 3.6 V).
 
 With DVDD absent, the trim array keeps its fixed units and VREF stays between its code 0 and code 31 values. At tt a 10 us ramp of VDD to 3.3 V with DVDD at 0 V gave 579.4 mV after 100 us and a peak of 591.5 mV (extracted core, trim bench, `signoff sim signoff/rumtrimref.toml trim --corner tt -j 1` on commit 094fb81).
 
