@@ -25,34 +25,35 @@ The leaf cells are xschem schematics in `xschem/`, typed out by the generator sc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit cc80450, which ran `signoff run` on both configurations (SIGNOFF OPEN for signoff/rumtrimref.toml, whose only open item is the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 2735ddb, which ran `signoff run` on both configurations (SIGNOFF OPEN for signoff/rumtrimref.toml, whose only open item is the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 14.6 to 29.5 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
-| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 20.5 to 45.0 ppm/C | tt | extracted core, drift bench |
-| VREF after the search, 20 mismatch samples | within +-0.6% | -0.13 to +0.13% | tt | extracted core, search bench |
-| VREF before trim, 20 mismatch samples | reported | 581.9 mV mean, 2.46 mV sigma | tt, code 16 | extracted core, search bench |
-| Search at each corner | within +-0.6% | -0.03% (tt), -0.12% (slow_cold), -0.16% (fast_hot) | each corner | extracted core, search bench |
+| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 19.6 to 37.3 ppm/C | tt | extracted core, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.18 to +0.16% | tt | extracted core, search bench |
+| VREF before trim, 20 mismatch samples | reported | 581.6 mV mean, 2.61 mV sigma | tt, code 16 | extracted core, search bench |
+| Search at each corner | within +-0.6% | -0.04% (tt), -0.11% (slow_cold), -0.16% (fast_hot) | each corner | extracted core, search bench |
 | Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.006 to 0.045 %/V | three corners | extracted core, line bench |
 | Supply current, comparator off | at most 8 uA | 5.75 uA | tt | extracted core, idd bench |
-| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 35.9 to 71.2 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
-| VREF peak during the ramp (project row) | at most 110% of final | 100.1 to 106.0% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF peak after a dip to 0.5 V (project row) | at most 110% of final | 103.2 to 104.6% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF step at comparator power-up (project row) | at most 1% | 0.37 to 0.48% | three corners | extracted core, search bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 44.1 to 70.7 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
+| VREF peak during the ramp (project row) | at most 110% of final | 101.1 to 103.3% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF move while the bias filter's bypass opens (project row) | at most 1% | 0.017 to 0.108% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V at 800 us (project row) | at most 110% of final | 102.8 to 106.9% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF step at comparator power-up (project row) | at most 1% | 0.38 to 0.58% | three corners | extracted core, search bench |
 | VREF step at DONE (project row) | at most 1% | 0.14 to 0.25% | three corners | extracted core, search bench |
 | Phase margin of the four stage loops | at least 45 deg | 62.5 to 68.6 deg | three corners, codes 0, 16, 31 | extracted core, stability bench |
-| Trim yield, 1000 samples | at least 99% | 100% (tt, fast_hot), 99.9% (slow_cold) | three corners | model, model bench |
-| Model against transistors, midscale | within 1 mV | 0.20 to 0.55 mV | three corners | model and extracted core, model bench |
+| Trim yield, 1000 samples | at least 99% | 100% | three corners | model, model bench |
+| Model against transistors, midscale | within 1 mV | 0.15 to 0.27 mV | three corners | model and extracted core, model bench |
 | SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
 | Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
 | Drawn core: DRC, LVS, stage loops, trim steps | 0 errors, match, 45 deg, monotonic | 0, match, met, met | three corners | extracted core, drawn-core configuration |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 173 to 210 uVrms | three corners | extracted core, noise bench |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 89.4 (tt), 100.4 (slow_cold), 91.4 (fast_hot) uVrms | three corners | extracted core, noise bench |
 | Drift at typical (stretch) | at most 40 ppm/C | 20.4 ppm/C | tt | extracted core, drift bench |
 
-The model's VREF sigma before trim is 3.13 mV at every corner, against the 2.46 mV of the 20 transistor samples.
+The model bench also gives, at each corner and 3.3 V: a VREF sigma before trim of 3.13 mV (against the 2.61 mV of the 20 transistor samples), a comparator offset sigma of 0.244 mV from its own mismatch run at 27 C, and an output noise of 87.5 (tt), 103.6 (slow_cold) and 89.6 (fast_hot) uVrms, 1.4 to 3.8% below the .noise of the whole reference in the same bench. With pbias filtered, the bias lines give 18 to 21% of the noise power.
 
-The project's own rows add the trim steps (monotonic, largest step 1.05 times the mean at 27 C and 125 C), the trim range (-16.3 to -29.0 mV and +17.1 to +30.2 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
+The project's own rows add the trim steps (monotonic, largest step 1.06 times the mean at 27 C and 1.05 at 125 C), the trim range (-16.3 to -29.0 mV and +17.1 to +30.2 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
 
 ## The nominal value
 

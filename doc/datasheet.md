@@ -75,44 +75,47 @@ Figures are given over three corners and one mismatch run:
 
 Every testbench loads VREF with 1 pF and feeds the trim pins from the fuse levels with the comparator powered down, unless the row says otherwise. "Extracted core" means that ptat_stage and ptat_trim_stage are simulated from their extracted layouts (ptat_trim_stage with its parallel fingers merged) and the other cells from their schematics. "Model" is the project's error model, fitted at each corner from block testbenches of the same run.
 
-Every figure in this table comes from one run of `bash .ci/run` on a clean clone at commit cc80450 (`signoff run signoff/rumtrimref.toml`), except the trim target, whose run is named in its row. Min and max are taken over the corners, or over the samples where the conditions say so. Typ is the tt figure where that run reports it on its own.
+Every figure in this table comes from one run of `bash .ci/run` on a clean clone at commit 2735ddb (`signoff run signoff/rumtrimref.toml`), except the trim target, whose run is named in its row. Min and max are taken over the corners, or over the samples where the conditions say so. Typ is the tt figure where that run reports it on its own.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Trim target | 27 C, zero-TC VREF | | 579.2 | | mV | schematic, `signoff sim signoff/rumtrimref.toml zero_tc --corner tt` |
-| VREF after the search, against the target | each corner's own supply and temperature | -0.16 | -0.03 | -0.03 | % | extracted core, search bench |
-| VREF after the search, against the target | 20 samples, tt | -0.13 | | +0.13 | % | extracted core, search bench |
-| VREF before trim, mean | 20 samples, tt, code 16 | | 581.9 | | mV | extracted core, search bench |
-| VREF before trim, sigma | 20 samples, tt, code 16 | | 2.46 | | mV | extracted core, search bench |
+| VREF after the search, against the target | each corner's own supply and temperature | -0.16 | -0.04 | -0.04 | % | extracted core, search bench |
+| VREF after the search, against the target | 20 samples, tt | -0.18 | | +0.16 | % | extracted core, search bench |
+| VREF before trim, mean | 20 samples, tt, code 16 | | 581.6 | | mV | extracted core, search bench |
+| VREF before trim, sigma | 20 samples, tt, code 16 | | 2.61 | | mV | extracted core, search bench |
 | VREF before trim, sigma | each corner | | 3.13 | | mV | model, model bench |
 | Drift after trim, box method | -40 to 125 C, 3.3 V | 14.6 | 20.4 | 29.5 | ppm/C | extracted core, drift bench |
-| Drift after trim, box method | -40 to 125 C, 3.3 V, 20 samples, tt | 20.5 | | 45.0 | ppm/C | extracted core, drift bench |
-| Trim yield (drift at most 75 ppm/C) | 1000 samples, each corner | 99.9 | 100 | 100 | % | model, model bench |
-| Model against transistors | VREF change from 27 C, midscale code, -40 to 125 C | 0.20 | | 0.55 | mV | model and extracted core, model bench |
+| Drift after trim, box method | -40 to 125 C, 3.3 V, 20 samples, tt | 19.6 | | 37.3 | ppm/C | extracted core, drift bench |
+| Trim yield (drift at most 75 ppm/C) | 1000 samples, each corner | 100 | 100 | 100 | % | model, model bench |
+| Model against transistors | VREF change from 27 C, midscale code, -40 to 125 C | 0.15 | 0.19 | 0.27 | mV | model and extracted core, model bench |
+| Comparator offset, sigma | 27 C, each corner's process, 3.3 V | | 0.244 | | mV | schematic, model bench |
 | Line sensitivity | VDD 2.2 to 3.6 V | 0.006 | | 0.045 | %/V | extracted core, line bench |
 | Supply current | tt, 3.3 V, 27 C, comparator powered down | | 5.75 | | uA | extracted core, idd bench |
-| Output noise | 10 Hz to 100 kHz | 173 | | 210 | uVrms | extracted core, noise bench |
+| Output noise | 10 Hz to 100 kHz, after the filter bypass has opened | 89.4 | 89.4 | 100.4 | uVrms | extracted core, noise bench |
+| Output noise, model | 10 Hz to 100 kHz, each corner at 3.3 V | 87.5 | 87.5 | 103.6 | uVrms | model, model bench (transistors 89.4 to 107.6 in the same bench) |
 | Trim range, code 0 | 27 C, against the target | -29.0 | | -16.3 | mV | extracted core, trim bench |
 | Trim range, code 31 | 27 C, against the target | +17.1 | | +30.2 | mV | extracted core, trim bench |
-| Largest trim step over mean step | 27 C and 125 C, VREF monotonic in code | | | 1.05 | | extracted core, trim bench |
-| Start-up time to within 1% | 10 us ramp to 2.2 and 3.6 V, codes 0 and 31 | 35.9 | | 71.2 | us | extracted core, startup bench |
-| VREF peak during the ramp | 2.2 and 3.6 V, codes 0 and 31 | 100.1 | | 106.0 | % of final | extracted core, startup bench |
-| VREF peak after a dip to 0.5 V | 20 us dip, 10 us return, 2.2 and 3.6 V | 103.2 | | 104.6 | % of final | extracted core, startup bench |
-| VREF step when the comparator powers up | CMP_EN to the first trial code, half step included | 0.37 | | 0.48 | % | extracted core, search bench |
-| VREF step at DONE | comparator powering down | 0.14 | | 0.25 | % | extracted core, search bench |
+| Largest trim step over mean step | 27 C and 125 C, VREF monotonic in code | | | 1.06 | | extracted core, trim bench |
+| Start-up time to within 1% | 10 us ramp to 2.2 and 3.6 V, codes 0 and 31 | 44.1 | | 70.7 | us | extracted core, startup bench |
+| VREF peak during the ramp | 2.2 and 3.6 V, codes 0 and 31 | 101.1 | | 103.3 | % of final | extracted core, startup bench |
+| VREF move while the filter bypass opens | 150 to 800 us after the ramp, 2.2 and 3.6 V | 0.005 | | 0.108 | % | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V | dip at 800 us for 20 us, 10 us return, 2.2 and 3.6 V | 102.8 | | 106.9 | % of final | extracted core, startup bench |
+| VREF step when the comparator powers up | CMP_EN to the first trial code, half step included | 0.38 | 0.58 | 0.58 | % | extracted core, search bench |
+| VREF step at DONE | comparator powering down | 0.14 | 0.25 | 0.25 | % | extracted core, search bench |
 | Phase margin of the four stage loops | codes 0, 16 and 31 | 62.5 | | 68.6 | deg | extracted core, stability bench |
 
-The output noise misses the specification's stretch goal of 60 uVrms. In a per-device noise run of an earlier revision, most of it came from the isq_bias core.
+The output noise misses the specification's stretch goal of 60 uVrms. pbias is filtered inside isq_bias, and what is left comes from the divider and the devices of the four pairs, which give 81.5 uVrms at tt even with no bias noise at all. Below about 1 kHz the density is flicker noise.
 
-The plots are drawn by scripts/datasheet_plots.py from the files that the testbenches write. `make datasheet-plots` draws them from a full `signoff run`, and `make datasheet-plots PLOT_OPTIONS=--sim` from the folders of `signoff sim`, which is how the present plots were made. Each caption names its source and run. The runs were made on commit 094fb81, whose circuit is that of cc80450.
+The plots are drawn by scripts/datasheet_plots.py from the files that the testbenches write. `make datasheet-plots` draws them from a full `signoff run`, and `make datasheet-plots PLOT_OPTIONS=--sim` from the folders of `signoff sim`. The present plots were drawn from the outputs of the CI run at commit 2735ddb, the run of the table above.
 
 ![VREF against temperature after trim](datasheet_drift.png)
 
-*VREF against temperature at 3.3 V, with the code that the on-chip search finds at 27 C at each corner (15 at tt, 11 at slow_cold, 19 at fast_hot). Extracted core, drift bench, `signoff sim signoff/rumtrimref.toml drift --corner tt,slow_cold,fast_hot --samples 0 -j 1`.*
+*VREF against temperature at 3.3 V, with the code that the on-chip search finds at 27 C at each corner (15 at tt, 11 at slow_cold, 19 at fast_hot). Extracted core, drift bench, CI run at commit 2735ddb.*
 
 ![Output noise density and supply rejection](datasheet_noise.png)
 
-*Output noise density from 10 Hz to 100 kHz and supply rejection from VDD to VREF (the inverse of the small-signal gain) from 10 Hz to 10 MHz, code 16, comparator powered down, 1 pF load. Extracted core, noise bench, `signoff sim signoff/rumtrimref.toml noise --corner tt,slow_cold,fast_hot -j 1`.*
+*Output noise density from 10 Hz to 100 kHz and supply rejection from VDD to VREF (the inverse of the small-signal gain) from 10 Hz to 10 MHz, code 16, comparator powered down, 1 pF load. Extracted core, noise bench, CI run at commit 2735ddb.*
 
 ## Trim procedure
 
@@ -139,7 +142,7 @@ Once DONE is high, the fuse block stores CODE[4:0]. You must program the fuses b
 
 ![VREF against trim code](datasheet_trim.png)
 
-*VREF against trim code at tt, 3.3 V, at 27 C and 125 C, comparator powered down, HALF low. Extracted core, trim bench, `signoff sim signoff/rumtrimref.toml trim --corner tt -j 1`.*
+*VREF against trim code at tt, 3.3 V, at 27 C and 125 C, comparator powered down, HALF low. Extracted core, trim bench, CI run at commit 2735ddb.*
 
 ## Power-up
 
@@ -151,11 +154,11 @@ The bias line of the stages passes through a low-pass filter, which a bypass sho
 
 ![Start-up waveform](datasheet_startup.png)
 
-*VREF during a 10 us VDD ramp to 2.2 V and to 3.6 V, with fuse codes 0 and 31, 1 pF load, and a dip of VDD to 0.5 V for 20 us at 150 us. The short pulse near the end of the ramp (at most 424 mV, at slow_cold and 3.6 V) stays below the final value. Extracted core, startup bench, `signoff sim signoff/rumtrimref.toml startup --corner tt,slow_cold,fast_hot -j 1`.*
+*VREF during the first 200 us of a 10 us VDD ramp to 2.2 V and to 3.6 V at tt, slow_cold and fast_hot, with fuse codes 0 and 31 and a 1 pF load. The short pulse near the end of the ramp (at most 96 mV, at slow_cold and 3.6 V) stays below the final value. Extracted core, startup bench, CI run at commit 2735ddb.*
 
 The same precharge acts when VDD returns after a dip to 0.5 V. A dip to only 0.8 V is an open case. The bias keeps running at 0.8 V, so neither the mirror precharge nor the filter bypass is reset, and VREF peaks at 127.0% of final at fast_hot and 2.2 V, 121.2% at fast_hot and 3.6 V and 115.9% at tt and 2.2 V while VDD ramps back (extracted core, `signoff sim signoff/rumtrimref.toml startup --corner fast_hot,tt,slow_cold --at dip_level=0.8` at commit 2735ddb). If your supply can dip below the supply range without reaching 0.5 V, hold your loops until VREF has settled again. It is back within 1% of final 41 to 132 us after the dip starts (132 us at slow_cold and 3.6 V).
 
-With DVDD absent, the trim array keeps its fixed units and VREF stays between its code 0 and code 31 values. At tt a 10 us ramp of VDD to 3.3 V with DVDD at 0 V gave 579.4 mV after 100 us and a peak of 591.5 mV (extracted core, trim bench, `signoff sim signoff/rumtrimref.toml trim --corner tt -j 1` on commit 094fb81).
+With DVDD absent, the trim array keeps its fixed units and VREF stays between its code 0 and code 31 values. At tt a 10 us ramp of VDD to 3.3 V with DVDD at 0 V gave 579.4 mV after 100 us and a peak of 591.0 mV (extracted core, trim bench, CI run at commit 2735ddb).
 
 ## Area
 
@@ -176,7 +179,7 @@ isq_bias, ctat_junction, vdiv and trim_comparator are not drawn yet, so the area
 ## What is not characterised
 
 - VREF of about 0.7 V, which the specification asks for, is not reached.
-- The output noise exceeds the stretch goal. Noise is estimated from .noise with the comparator powered down, and the noise of the clocked comparator during trim is not estimated.
+- The output noise exceeds the stretch goal, and it is characterised only after the bypass of the bias filter has opened. Noise is estimated from .noise with the comparator powered down, and the noise of the clocked comparator during trim is not estimated.
 - Only the three corners above run in CI. The crossings of process, supply and temperature between them were run once outside CI, as described in [Corner crossings](crossings.md).
 - Mismatch runs on transistors at tt only, with 20 samples. The trim yield comes from the model.
 - The supply current is characterised at tt only, and only with the comparator powered down.
