@@ -100,7 +100,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | sar_inverted_decision | the SAR clears a bit when VREF is below VTRIM | the logic bench |
 | mirror_row_output_on_diode | one output unit of a ptat_stage mirror row drawn onto the diode track | LVS of ptat_stage (drawn-core configuration) |
 
-mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 87.6% at tt and 89.2% at fast_hot (schematic cells and extracted core, `signoff sim signoff/rumtrimref.toml model` on a copy with the patch applied).
+mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 89.0% at tt, 86.2% at slow_cold and 90.5% at fast_hot, against at least 99% (signoff's fault run in the CI run at commit 2735ddb).
 
 ## Layout
 
