@@ -236,7 +236,7 @@ def isq_bias():
     sheet.mos("sg13_hv_nmos", 7000, 0, "MNRL", "2u", "1u", {"d": "release", "g": "st", "s": "vss", "b": "vss"},
               "resets release while the start-up branch is active")
     leg(sheet, 7000, -600, "L", "pbias_diode", "release", ("0.5u", UNIT_SOURCE_L), ("0.5u", UNIT_CASCODE_L),
-        ("quarter unit leg: the bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after the bias starts at tt",
+        ("quarter unit leg: the bypass opens 168 to 573 us after VDD starts to rise, over the corners at 2.2 and 3.6 V",
          "unit leg cascode"))
     sheet.cmim(7000, 200, "CREL", RELEASE_CAP_SIDE, RELEASE_CAP_SIDE, "release", "vss",
                "about 2.4 pF on vss: release lags a fast supply step as kick does")

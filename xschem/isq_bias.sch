@@ -245,7 +245,7 @@ C {lab_pin.sym} 7020 -570 0 1 {name=l151 lab=ml}
 C {lab_pin.sym} 6980 -600 0 0 {name=l152 lab=pbias_diode}
 C {lab_pin.sym} 7020 -630 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 7020 -600 0 1 {name=l154 lab=vdd}
-T {quarter unit leg: the bypass opens about 140 us (2.2 V) to 280 us (3.3 V) after the bias starts at tt} 7060 -620 0 0 0.20 0.20 {}
+T {quarter unit leg: the bypass opens 168 to 573 us after VDD starts to rise, over the corners at 2.2 and 3.6 V} 7060 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -480 0 0 {name=MPLC l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 7020 -450 0 1 {name=l155 lab=release}
 C {lab_pin.sym} 6980 -480 0 0 {name=l156 lab=pcas}

@@ -4,7 +4,7 @@
 
 pbias, the gate line of every stage tail and junction leg, now leaves isq_bias through a first-order low-pass filter. The output diode (MPOS, MPOC) drives an inner node, pbias_diode. A long triode PMOS (MPF, 0.3u/100u, gate on vss) connects pbias_diode to the pbias port, and a 7 pF MIM capacitor (CF1) holds the port against vdd. MPF has about 4.4 Mohm at tt and 3.3 V and about 11 Mohm at 2.2 V, so the corner of the filter, with the 8 pF of tail gates, lies near 2.4 kHz at tt. MPF and the bypass switches sit in an n-well on pbias_diode, so no junction on pbias is reverse biased. The ports of isq_bias are unchanged, and pcas, pbias_cmp and pcas_cmp are not filtered.
 
-The filter would hold the tails off at power-up, so a bypass (MPFB and MNFB) shorts it while the bias starts. A line of its own, release, times the bypass. It is reset by st like kick, and a quarter unit leg charges a 2.4 pF MIM capacitor (CREL) from it. A current-starved inverter (MPB1, MNB1) turns release into bypass, and a second inverter with a 1.5 nA pull-up (MPBL, MPB2, MNB2) drives bypass_gate. The bypass therefore opens well after kick, at about 140 us at 2.2 V and 280 us at 3.3 V (tt), and it opens slowly. Because the threshold of MPB1 is taken from vdd, the bypass closes again when vdd returns from a dip. The NMOS half, MNFB, empties the filter during the dip.
+The filter would hold the tails off at power-up, so a bypass (MPFB and MNFB) shorts it while the bias starts. A line of its own, release, times the bypass. It is reset by st like kick, and a quarter unit leg charges a 2.4 pF MIM capacitor (CREL) from it. A current-starved inverter (MPB1, MNB1) turns release into bypass, and a second inverter with a 1.5 nA pull-up (MPBL, MPB2, MNB2) drives bypass_gate. The bypass therefore opens well after kick, at 213 us at 2.2 V and 365 us at 3.6 V at tt, and 168 to 573 us over the three corners (gate of the bypass at 90% of VDD, startup bench, CI run at commit 2735ddb), and it opens slowly. Because the threshold of MPB1 is taken from vdd, the bypass closes again when vdd returns from a dip. The NMOS half, MNFB, empties the filter during the dip.
 
 Note that only pbias needs the filter. An AC run with a source in series with each line at tt gave 0.44 V/V from pbias to VREF (rising to 1.15 V/V near 60 kHz) and 3.3e-4 V/V from pcas, because the tails are cascoded.
 
