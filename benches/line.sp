@@ -21,9 +21,14 @@ vcmp_en CMP_EN 0 0
 xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref
 cload VREF 0 1p
 
+* DC sink on VREF for its output resistance
+isink VREF 0 dc 0
+
 .control
 save VREF
 dc vvdd 3.6 2.2 -0.05
 wrdata line.dat v(VREF)
+dc isink 0 10n 5n
+wrdata line_sink.dat v(VREF)
 .endc
 .end

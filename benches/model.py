@@ -67,6 +67,9 @@ STEPS = {"delvto": 1e-3, "factuo": 1e-2, "area": 1e-2}
 # Leave out the comparator. Its inputs are gates and it is powered down while VREF is measured,
 # and a sweep of all its devices at tt moved VREF by less than 1 uV.
 SKIPPED_CELLS = ("trim_comparator",)
+
+# The top level's estimated route loads are the kit's parasitic capacitor, with no mismatch
+ROUTE_LOAD = "cparasitic"
 JUNCTION_PARAMETERS = ("as", "ad", "ps", "pd")
 
 # Take ln(K1 K2) from the schematics, because an extracted cell loses its device and net names
@@ -297,7 +300,7 @@ def mismatch_parameters(cells, top):
     terms, area_sigma = kit_mismatch()
     found = []
     for instance, (_, cell_name, _) in top.items():
-        if cell_name in SKIPPED_CELLS:
+        if cell_name in SKIPPED_CELLS or cell_name == ROUTE_LOAD:
             continue
 
         # Group parallel units, skip dummies whose terminals share one net

@@ -267,3 +267,105 @@ open where the fix column says so.
      - Minor
      - The schematic text was corrected. The margin is listed.
      - pending row divider_margin
+
+Review of the supply events
+---------------------------
+
+The reference with both stages drawn was read against the supply events that a buck or LDO
+input makes inside and below the supply range, and the divider's start-up was checked on its
+own. Each case was run with the stages from their extraction and gmin 1e-13. The fixes are in
+isq_bias and the top netlist, and the figures after the fix come from `signoff sim` runs of the
+benches named, with isq_bias, ctat_junction, vdiv and the comparator from their schematics and
+the two stages extracted (doc/notes on the supply events). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - At tt, VDD stepping from 2.2 to 3.6 V in 1 us took VREF from 580.5 to 235.1 mV
+       (-59.5%), outside 1% for 14 us; fast_hot -51.2%. A droop from 3.3 to 2.2 V and back
+       gave -11.1% (tt) and -14.9% (fast_hot). CKICK and CREL sat on vss, so kick lagged VDD
+       and the mirror precharge fired as at power-up.
+     - Serious: a buck or LDO would lose up to 60% of its output when its input steps
+     - CKICK now sits on vdd, so kick follows a step and the precharge fires only after a
+       reset. The bias lines follow VDD through an edge: 15 pF from pbias_diode and 2.4 pF
+       from pcas to vdd, since the routes put about 2% of pbias's capacitance on vss. Steps
+       now move VREF by at most 4.15% (slow_cold) and it is back within 1% by 19.3 us; the
+       droop by 3.08%, back by 15.8 us (line_events bench).
+     - rows line_step_peak, line_step_recovery, droop_peak, droop_recovery at every corner,
+       codes 0 and 31
+   * - S2
+     - At fast_hot and 2.2 V, a 20 us dip to 0.8 V gave a VREF peak of 127.0% of final
+       (1.0 V: 121.0%, 1.2 V: 107.8%). The bias kept running, so kick was never reset, and CF1
+       dragged pbias about 150 mV below its diode.
+     - Serious: the loops overshoot after a brown-out
+     - A supply-low detector in isq_bias resets kick and release while VDD is below the
+       stages' headroom, so the bypass holds pbias on its diode and the mirrors are
+       precharged on the return. The peaks are now at most 106.2% and VREF is back within
+       1% by 64.2 us after VDD returns (brownout bench, dips to 0.8, 1.2, 1.6 V and just
+       above the falling trip, both supplies).
+     - rows brownout_depth_peak and brownout_depth_recovery at every corner, 2.2 and 3.6 V,
+       codes 0 and 31; brownout_peak (dip to 0.5 V) kept
+   * - S3
+     - At tt, VDD falling from 3.6 to 2.2 V in 1 us left pbias 12 mV off its diode; VREF fell
+       by up to 3.6% and stayed outside 1% from 401.2 to 453.1 us. About 1.4% of pbias's
+       capacitance went to nodes that do not follow VDD, and the error decayed with the
+       filter's time constant.
+     - Medium: a slow line transient in the regulated output
+     - The filter restarts on a supply step, which does not rest on wiring. CREL stays on vss,
+       so a fast rise recloses the bypass, and a one-shot (hold, MPFD, MNRF) resets release on
+       a fall faster than about 5 mV/us. The bypass reopens over the next 150 to 600 us.
+     - rows line_step_recovery and droop_recovery
+   * - Z2
+     - The divider carries about 0.5 nA at ss and -40 C. From 0 V it needs 62.7 us after vbe
+       to settle within 1% with the first pair's source and well held (hand deck), against the
+       30 us that the drawn front end's locked row will ask.
+     - Medium: start-up rests on a coupling that the drawn divider may lose
+     - Open. Three recorded attempts at a precharge of its own missed: a replica at the same
+       lengths lands 14% high, a shorter one 1.35 to 2.64% off, a landing capacitor slows it
+       to 85 to 112 us (doc/notes on the divider's start-up attempts). The row needs more
+       divider current at slow_cold, which moves the zero-TC voltage.
+     - pending row divider_startup; startup rows (met)
+   * - P1
+     - A detector set by one device's threshold spreads about 2:1 over the corners, so it
+       either holds the start-up state inside the range at slow_cold or misses the 1.0 V dip
+       at fast_hot.
+     - Serious
+     - The detector is a replica of the last stage's stack: a unit leg, M12 at its current
+       density, and an hv NMOS near its zero-TC density in place of VREF, against half a
+       unit, with an eighth of a unit of hysteresis. It falls at 1.38 to 1.67 V and releases
+       at 1.56 to 1.84 V over the corners, and at most 1.746 V over 20 mismatch samples at
+       tt (detector bench). The brownout bench adds a dip 50 mV above the falling trip.
+     - rows detector_release, detector_release_mismatch, detector_hysteresis, detector_start,
+       brownout_depth_peak
+   * - P2
+     - The divider's 30 us start-up cannot be met by current alone at slow_cold, and a bench
+       with the first pair's common node free brings back the coupling that the row excludes.
+     - Serious for the drawn front end
+     - Open with Z2. The hand decks of the attempts hold the first pair's source and well at a
+       fixed voltage.
+     - pending row divider_startup
+   * - P3
+     - The routes between cells were in no netlist, and drawing isq_bias would remove its
+       50 fF estimate on pbias, so a line transient could pass on a share of capacitance that
+       the silicon does not have.
+     - Medium
+     - The top netlist carries an estimated load on each route between cells (100 fF on pbias
+       and pcas, 80 fF on kick, 20 fF on vbe and vdiv, 60 fF on VREF), and isq_bias's own
+       estimates on pbias and pcas fell to 5 fF. The line-step rows are met with them.
+     - rows line_step_peak and droop_peak
+   * - P4
+     - The new rows at three corners, two supplies and two codes would replay power-up until
+       the bypass opens, up to 600 us each.
+     - Medium: CI over its time
+     - The event benches start from the settled operating point and check it at time zero
+       (VREF near the target, kick and the bypass gate high, the detector released), with a
+       nodeset that lets Newton reach it at slow_cold. Steps and droop share one transient per
+       code; each dip is 150 us.
+     - CPU time of the new benches in the closing note of the work

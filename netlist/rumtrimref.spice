@@ -18,4 +18,14 @@ xstage4 VDD VSS DVDD pbias pcas v3 VREF VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF 
 * trim comparator
 xcomparator VDD VSS DVDD pbias_cmp pcas_cmp VREF VTRIM CMP_CLK CMP_EN CMP_OUT trim_comparator
 
+* Estimated loads of the routes between cells, until the macro is drawn
+* Metal2 at about 0.1 fF/um, to vss, over each route's length: pbias, pcas and kick run past
+* every stage (about 1 mm), vbe and vdiv join neighbours, VREF runs to the comparator.
+xroute_pbias pbias VSS cparasitic C=100f
+xroute_pcas pcas VSS cparasitic C=100f
+xroute_kick kick VSS cparasitic C=80f
+xroute_vbe vbe VSS cparasitic C=20f
+xroute_vdiv vdiv VSS cparasitic C=20f
+xroute_vref VREF VSS cparasitic C=60f
+
 .ends

@@ -49,6 +49,17 @@ def line_sensitivity_pct_per_v(vdd, vref, v_low=2.2, v_high=3.6):
     return (window.max() - window.min()) / ((v_high - v_low) * mean) * 100.0
 
 
+def output_resistance_ohm(sink_current, vref):
+    """Output resistance from VREF against a DC sink current: the fall per ampere of sink."""
+    current, values = _clean_pair(sink_current, vref, "output resistance")
+    if current[-1] <= current[0]:
+        raise MeasurementError("output resistance: the sink does not vary")
+    slope = np.polyfit(current, values, 1)[0]
+    if slope >= 0:
+        raise MeasurementError("output resistance: VREF does not fall as the sink grows")
+    return float(-slope)
+
+
 def settle_time(time, value, final, tolerance, start=0.0):
     """Time from start after which value stays within tolerance (relative) of final."""
     t, v = _clean_pair(time, value, "settle")
@@ -101,6 +112,29 @@ def first_crossing(time, value, level, after=0.0):
         if index > 0 and below[index - 1]:
             return float(t[index])
     raise MeasurementError(f"crossing: no rise through {level:g} after {after:g}")
+
+
+def first_fall(time, value, level, after=0.0):
+    """First time after the given one at which value falls through level."""
+    t, v = _clean_pair(time, value, "crossing")
+    return first_crossing(t, -v, -level, after)
+
+
+def recovery_time(time, value, final, tolerance, start, stop):
+    """Time from start to the last exit from the band around final, within start to stop.
+
+    A record still outside the band at stop gives the whole window, a lower bound that fails
+    any limit shorter than the window."""
+    if final == 0:
+        raise MeasurementError("recovery: final value is zero")
+    t, v = window(time, value, start, stop)
+    outside = np.abs(v - final) > tolerance * abs(final)
+    if not outside.any():
+        return 0.0
+    if outside[-1]:
+        return stop - start
+    last_out = np.nonzero(outside)[0][-1]
+    return float(t[last_out + 1] - start)
 
 
 def error_pct(vref, target):

@@ -204,3 +204,64 @@ def test_first_crossing_needs_a_rise():
         measure.first_crossing(time, np.full(101, 1.2), 0.6)
     with pytest.raises(MeasurementError):
         measure.first_crossing(time, 1.2 - time * 1e5, 0.6)
+
+
+def test_first_fall_of_known_edges():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 6), 1.0, 0.0)
+    assert measure.first_fall(time, value, 0.5) == pytest.approx(6.0, abs=0.011)
+    assert measure.first_crossing(time, value, 0.5) == pytest.approx(2.0, abs=0.011)
+
+
+def test_first_fall_needs_a_fall():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasurementError):
+        measure.first_fall(time, time / 10, 0.5)
+
+
+def test_recovery_of_decaying_step():
+    time = np.linspace(0, 100e-6, 10001)
+    final = 0.5
+    value = final * (1 + 0.05 * np.exp(-(time - 10e-6) / 5e-6) * (time >= 10e-6))
+    expected = 5e-6 * np.log(5.0)
+    assert measure.recovery_time(time, value, final, 0.01, 10e-6, 100e-6) == pytest.approx(expected, abs=2e-8)
+    below = final * (1 - 0.05 * np.exp(-(time - 10e-6) / 5e-6) * (time >= 10e-6))
+    assert measure.recovery_time(time, below, final, 0.01, 10e-6, 100e-6) == pytest.approx(expected, abs=2e-8)
+
+
+def test_recovery_still_outside_gives_whole_window():
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.full_like(time, 0.52)
+    assert measure.recovery_time(time, value, 0.5, 0.01, 20e-6, 80e-6) == pytest.approx(60e-6)
+
+
+def test_recovery_inside_band_is_zero():
+    time = np.linspace(0, 100e-6, 1001)
+    assert measure.recovery_time(time, np.full_like(time, 0.501), 0.5, 0.01, 0, 100e-6) == 0.0
+
+
+def test_recovery_refuses_garbled_record():
+    time = np.linspace(0, 100e-6, 101)
+    value = np.full_like(time, 0.5)
+    value[40] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.recovery_time(time, value, 0.5, 0.01, 0, 100e-6)
+    with pytest.raises(MeasurementError):
+        measure.recovery_time(time, np.full_like(time, 0.5), 0.5, 0.01, 0, 200e-6)
+
+
+def test_output_resistance_of_known_slope():
+    current = np.array([0, 5e-9, 10e-9])
+    vref = 0.58 - 300e3 * current
+    assert measure.output_resistance_ohm(current, vref) == pytest.approx(300e3, rel=1e-9)
+    assert measure.output_resistance_ohm(current[::-1], vref[::-1]) == pytest.approx(300e3, rel=1e-9)
+
+
+def test_output_resistance_refuses_rising_or_garbled_record():
+    current = np.array([0, 5e-9, 10e-9])
+    with pytest.raises(MeasurementError):
+        measure.output_resistance_ohm(current, 0.58 + 1e5 * current)
+    with pytest.raises(MeasurementError):
+        measure.output_resistance_ohm(current[:2], np.array([0.58, 0.579]))
+    with pytest.raises(MeasurementError):
+        measure.output_resistance_ohm(current, np.array([0.58, np.nan, 0.57]))

@@ -23,7 +23,7 @@ SYMBOLS = {
 }
 
 # Cell sizes
-OUTPUT_UNITS = 4
+OUTPUT_UNITS = 8
 PULLUP_STACK = 3
 PULLUP_L = "200u"
 JUNCTION_UNITS = 10
@@ -34,6 +34,11 @@ FILTER_L = "100u"
 FILTER_CAPS = 1
 FILTER_CAP_SIDE = "70u"
 RELEASE_CAP_SIDE = "40u"
+HOLD_CAP_SIDE = "18u"
+DIODE_CAP_SIDE = "100u"
+KICK_UNITS = 2
+CASCODE_CAP_SIDE = "40u"
+DETECT_N = ("0.5u", "20u")
 
 # Unit leg of the bias convention
 UNIT_W = 2
@@ -163,12 +168,20 @@ def isq_bias():
 
     # Output mirror onto the chip's pbias
     unit_leg(sheet, 1500, -600, "O", "pbias_diode", "pbias_diode", units=OUTPUT_UNITS,
-             notes=("%d unit legs as one: the output diode drives about 8 pF of unit-leg gates" % OUTPUT_UNITS,
+             notes=("%d unit legs as one: the output diode slews about 25 pF at power-up" % OUTPUT_UNITS,
                     "cascode of the output diode, as in a unit leg"))
-    sheet.mos("sg13_hv_nmos", 1500, -200, "MNO", "160u", "4u", {"d": "dno", "g": "vn", "s": "vss", "b": "vss"},
-              "copy of MN4: sinks %d units from the output diode" % OUTPUT_UNITS, ng=8)
-    sheet.mos("sg13_hv_nmos", 1500, -360, "MNOC", "16u", "2u", {"d": "pbias_diode", "g": "vcb", "s": "dno", "b": "vss"},
+    sheet.mos("sg13_hv_nmos", 1500, -200, "MNO", "320u", "4u", {"d": "dno", "g": "vn", "s": "vss", "b": "vss"},
+              "twice MN4: sinks %d units from the output diode" % OUTPUT_UNITS, ng=16)
+    sheet.mos("sg13_hv_nmos", 1500, -360, "MNOC", "32u", "2u", {"d": "pbias_diode", "g": "vcb", "s": "dno", "b": "vss"},
               "cascode at the density of MN5C: MNO's drain sits near vn, as MN4's does", ng=2)
+
+    # Supply-step capacitors: the bias lines follow vdd through an edge
+    sheet.cmim(1500, 200, "CPD", DIODE_CAP_SIDE, DIODE_CAP_SIDE, "vdd", "pbias_diode",
+               "about 15 pF: the routes put about 2%% of pbias's capacitance on vss, which a 1.4 V edge turned "
+               "into 30 mV on the tails and a 5.6%% VREF peak at slow_cold")
+
+    sheet.cmim(2000, 200, "CPC", CASCODE_CAP_SIDE, CASCODE_CAP_SIDE, "vdd", "pcas",
+               "about 2.4 pF: without it a third of pcas's capacitance sat on vss, 0.5% more VREF peak on a step")
 
     # Cascode bias
     sheet.mos("sg13_hv_pmos", 2000, -600, "MPP", "1u", "40u", {"d": "pcas", "g": "pcas", "s": "vdd", "b": "vdd"},
@@ -209,10 +222,11 @@ def isq_bias():
     # Mirror precharge, held while the loop starts and after each supply step
     sheet.mos("sg13_hv_nmos", 3000, 0, "MNKR", "2u", "1u", {"d": "kick", "g": "st", "s": "vss", "b": "vss"},
               "resets kick while the start-up branch is active")
-    unit_leg(sheet, 4000, -600, "K", "pbias_diode", "kick",
-             notes=("one unit leg charges kick: about 25 us from 0 to 3.3 V", "unit leg cascode"))
-    sheet.cmim(4000, 0, "CKICK", KICK_CAP_SIDE, KICK_CAP_SIDE, "kick", "vss",
-               "about 2 pF on vss: kick lags a fast supply step, so the stage mirrors are precharged again")
+    unit_leg(sheet, 4000, -600, "K", "pbias_diode", "kick", units=KICK_UNITS,
+             notes=("%d unit legs charge kick: the stages start about 35 us after the bias at slow_cold. "
+                    "One leg took 107 us once CPD held pbias_diode from overshooting" % KICK_UNITS, "unit leg cascode"))
+    sheet.cmim(4000, 0, "CKICK", KICK_CAP_SIDE, KICK_CAP_SIDE, "vdd", "kick",
+               "about 2 pF on vdd: kick follows a supply step, so the precharge fires only after a reset")
 
     # Low-pass filter on pbias
     sheet.mos("sg13_hv_pmos", 5500, -600, "MPF", "0.3u", FILTER_L,
@@ -239,7 +253,7 @@ def isq_bias():
         ("quarter unit leg: the bypass opens 168 to 573 us after VDD starts to rise, over the corners at 2.2 and 3.6 V",
          "unit leg cascode"))
     sheet.cmim(7000, 200, "CREL", RELEASE_CAP_SIDE, RELEASE_CAP_SIDE, "release", "vss",
-               "about 2.4 pF on vss: release lags a fast supply step as kick does")
+               "about 2.4 pF on vss: release lags a fast supply rise, so the bypass recloses and resets the filter")
     sheet.text(7060, 300, "The bypass must stay closed until the stages have settled, because the filter "
                "keeps any pbias error at release for a long time at slow_cold")
 
@@ -258,6 +272,46 @@ def isq_bias():
     sheet.mos("sg13_hv_nmos", 8000, -200, "MNB2", "0.5u", "20u", {"d": "bypass_gate", "g": "bypass", "s": "vss", "b": "vss"},
               "plain inverter: it pulls bypass_gate low after a dip before vn has returned")
 
+    # Supply fall one-shot: hold follows vdd through a long PMOS, so a fast fall leaves it above vdd
+    sheet.mos("sg13_hv_pmos", 9000, -600, "MPHR", "0.3u", "200u", {"d": "hold", "g": "vss", "s": "vdd", "b": "hold"},
+              "about 15 Mohm both ways: hold trails vdd by %s" % "a few us")
+    sheet.cmim(9000, -300, "CHOLD", HOLD_CAP_SIDE, HOLD_CAP_SIDE, "hold", "vss",
+               "about 0.5 pF: falls slower than about 5 mV/us never fire")
+    sheet.mos("sg13_hv_pmos", 9500, -600, "MPFD", "1u", "1u", {"d": "fall", "g": "vdd", "s": "hold", "b": "hold"},
+              "conducts once vdd falls more than a threshold below hold; well on hold, so no junction clamps it")
+    sheet.mos("sg13_hv_nmos", 9500, -200, "MNFL", "1u", "4u", {"d": "fall", "g": "vn", "s": "vss", "b": "vss"},
+              "about 2.5 nA: holds fall low between events")
+    sheet.mos("sg13_hv_nmos", 9500, 0, "MNRF", "2u", "1u", {"d": "release", "g": "fall", "s": "vss", "b": "vss"},
+              "resets release on a fast fall: the bypass recloses and the filter starts again from pbias_diode")
+
+    # Supply-low detector: a replica of the last stage's stack against half a unit
+    unit_leg(sheet, 10000, -600, "V", "pbias_diode", "rc",
+             notes=("one unit leg, as in a stage tail", "unit leg cascode"))
+    sheet.mos("sg13_hv_pmos", 10000, -360, "MPVR", "10u", "13u", {"d": "rn", "g": "rn", "s": "rc", "b": "rc"},
+              "M12 at its current density, in its own well as in the pairs")
+    sheet.mos("sg13_hv_nmos", 10000, -200, "MNVR", DETECT_N[0], DETECT_N[1], {"d": "rn", "g": "rn", "s": "vss", "b": "vss"},
+              "near its zero-TC current density: stands in for VREF under M12 and spreads little over the corners")
+    sheet.mos("sg13_hv_nmos", 10500, -200, "MNVM", DETECT_N[0], DETECT_N[1], {"d": "supply_low", "g": "rn", "s": "vss", "b": "vss"},
+              "copies the replica current onto supply_low")
+    leg(sheet, 10500, -600, "W", "pbias_diode", "supply_low", ("1u", UNIT_SOURCE_L), ("1u", UNIT_CASCODE_L),
+        ("half unit leg: supply_low rises once the replica carries less than half its current", "unit leg cascode"))
+    leg(sheet, 11000, -600, "Y", "pbias_diode", "hy", ("0.5u", "40u"), ("0.5u", UNIT_CASCODE_L),
+        ("eighth of a unit: hysteresis, the replica must carry five eighths to release", "unit leg cascode"))
+    sheet.mos("sg13_hv_pmos", 11000, -240, "MPYW", "1u", "1u", {"d": "supply_low", "g": "supply_ok", "s": "hy", "b": "vdd"},
+              "steers the eighth into supply_low while it is high")
+    sheet.mos("sg13_hv_pmos", 11250, -240, "MPYX", "1u", "1u", {"d": "vss", "g": "supply_low", "s": "hy", "b": "vdd"},
+              "and into vss otherwise: hy never floats, which stopped ngspice with timestep too small at the switch-over")
+    sheet.mos("sg13_hv_pmos", 11500, -600, "MPI", "0.5u", "2u", {"d": "supply_ok", "g": "supply_low", "s": "vdd", "b": "vdd"},
+              "")
+    sheet.mos("sg13_hv_nmos", 11500, -200, "MNI", "0.5u", "2u", {"d": "supply_ok", "g": "supply_low", "s": "vss", "b": "vss"},
+              "inverter: supply_ok drives the hysteresis switch")
+    sheet.cmim(11500, 200, "CLOW", "8u", "8u", "supply_low", "vss",
+               "about 0.1 pF: slows the switch-over to about 1 V/us; at 10 fF ngspice stopped there with timestep too small")
+    sheet.mos("sg13_hv_nmos", 12000, 0, "MNKL", "0.5u", "4u", {"d": "kick", "g": "supply_low", "s": "vss", "b": "vss"},
+              "resets kick within a few us while the supply is below the stages' headroom")
+    sheet.mos("sg13_hv_nmos", 12500, 0, "MNRLL", "0.5u", "4u", {"d": "release", "g": "supply_low", "s": "vss", "b": "vss"},
+              "resets release, so the bypass holds pbias on pbias_diode through the dip")
+
     # Comparator bias, a line pair of its own
     unit_leg(sheet, 4500, -600, "Q", "pbias_cmp", "pbias_cmp", units=2,
              notes=("2 unit legs: the comparator's own pbias diode, so its power-down switches load only this line",
@@ -274,11 +328,13 @@ def isq_bias():
               "same as MNCC")
 
     # Wire loads
-    nets = [("pbias", "50f"), ("pcas", "50f"), ("pcore", "10f"), ("vg", "5f"), ("vx", "5f"), ("vn", "10f"),
+    nets = [("pbias", "5f"), ("pcas", "5f"), ("pcore", "10f"), ("vg", "5f"), ("vx", "5f"), ("vn", "10f"),
             ("st", "5f"), ("md", "10f"), ("ma", "2f"), ("mb", "2f"), ("mo", "2f"), ("vcb", "10f"), ("vc1", "2f"),
             ("me", "2f"), ("dn5", "2f"), ("dno", "2f"), ("dnc", "2f"), ("kick", "10f"), ("mk", "2f"),
             ("pbias_cmp", "20f"), ("pcas_cmp", "20f"), ("mq", "2f"), ("dnq", "2f"), ("dnr", "2f"),
-            ("pbias_diode", "10f"), ("release", "10f"), ("ml", "2f"), ("bypass", "5f"), ("bypass_gate", "10f"), ("mbl", "2f")]
+            ("pbias_diode", "10f"), ("release", "10f"), ("ml", "2f"), ("bypass", "5f"), ("bypass_gate", "10f"), ("mbl", "2f"),
+            ("hold", "5f"), ("fall", "5f"), ("rc", "2f"), ("rn", "5f"), ("mv", "2f"), ("supply_low", "10f"),
+            ("supply_ok", "5f"), ("mw", "2f"), ("my", "2f"), ("hy", "2f")]
     for i, (net, value) in enumerate(nets):
         sheet.wire_load(150 * i, 400, "CW%d" % (i + 1), net, value)
     sheet.text(0, 520, "CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with "

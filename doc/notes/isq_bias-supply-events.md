@@ -1,0 +1,36 @@
+# isq_bias: supply steps, droops and brown-outs
+
+## What was seen
+
+The start-up helpers of isq_bias fired or lagged on supply events inside the supply range (design review S1 to S3). CKICK and CREL sat on vss, so kick lagged a fast rise of VDD and the mirror precharge fired again: a step from 2.2 to 3.6 V in 1 us took VREF to -59.5% at tt. A dip to 0.8 V left the bias running, so nothing was reset, and CF1 dragged pbias below its diode: VREF peaked at 127% at fast_hot and 2.2 V. After a fast fall the filter kept about 12 mV of pbias error for hundreds of microseconds.
+
+## Design
+
+Four changes in isq_bias, and none outside it:
+
+- CKICK now sits between vdd and kick, so kick follows a supply step and MK stays off. It is still reset to vss by st at power-up, and the kick leg then charges it through the same swing as before.
+- CREL stays on vss. A fast rise leaves release behind vdd, so the filter bypass closes and pbias restarts from pbias_diode. A fast fall is caught by a one-shot: hold follows vdd through a 0.3u/200u PMOS (about 15 Mohm) and 0.5 pF, and MPFD, whose well sits on hold, conducts when vdd falls more than a threshold below it. The pulse on fall resets release through MNRF. Falls slower than about 5 mV/us never fire.
+- A supply-low detector resets kick and release while VDD is below the stages' headroom. A unit leg feeds a replica of the last stage's M12 at its current density (10u/13u in its own well) over an hv NMOS diode near its zero-TC current density (0.5u/20u, 0.90 to 0.92 V at the unit current over the three corners), which stands in for VREF. MNVM copies the replica's current against half a unit on supply_low. An eighth of a unit, steered into supply_low while it is high and into vss otherwise, gives the hysteresis.
+- The bias lines follow vdd through an edge. The routes between cells put about 2% of pbias's capacitance on vss, and a 1.4 V edge turned that into some 30 mV of tail drive. CPD (15 pF) holds pbias_diode to vdd and CPC (2.4 pF) holds pcas. The output diode carries 8 units instead of 4 and the kick leg 2 instead of 1, so that power-up keeps its pace with the added capacitance.
+
+The top netlist now carries an estimated load on each route between cells: 100 fF on pbias and pcas, 80 fF on kick, 20 fF on vbe and vdiv, 60 fF on VREF. isq_bias's own wire loads on pbias and pcas fell from 50 to 5 fF, since the routes now carry the rest.
+
+## Attempts
+
+Every figure below is from the schematics of isq_bias, ctat_junction, vdiv and trim_comparator with the two stages extracted, by `signoff sim signoff/rumtrimref.toml BENCH --corner CORNER` unless it says a hand deck.
+
+| Step | What was tried | Figure | Result |
+|---|---|---|---|
+| 1 | CKICK on vdd, one-shot, detector with a 4u/8u NMOS stand-in | trips 1.28/1.48 V (tt), 1.45/1.66 V (slow_cold), 1.01/1.23 V (fast_hot), slow ramp, hand deck | the stand-in falls 0.2 V from cold to hot, fast_hot tripped below the stages' headroom |
+| 2 | stand-in 0.5u/20u | trips 1.55/1.72 (tt), 1.67/1.84 (slow_cold), 1.38/1.56 V (fast_hot), detector bench | kept |
+| 3 | no step capacitors, route loads added | line step peak 5.65% at tt (hand deck), 5.61% at slow_cold before the route loads | over 5% |
+| 4 | CPD 15 pF and CPC 2.4 pF | line step peak 4.09% at slow_cold; start-up 123.0 us at slow_cold, 3.6 V | start-up over 100 us |
+| 5 | output diode of 8 units | start-up 107.5 us at slow_cold, 3.6 V | over 100 us: CPD keeps pbias_diode from overshooting at power-up, which had made the one-unit kick leg fast |
+| 6 | kick leg of 3 units | start-up 67.2 to 73.7 us at slow_cold; start-up peak 106.9% at tt, 108.8% at fast_hot | peaks close to 110% |
+| 7 | kick leg of 2 units | start-up 63.6 to 79.5 us at slow_cold, peaks at most 104.5% at the three corners | kept |
+| 8 | quarter unit switched into supply_low by an inverter | 5 of 60 detector mismatch runs stopped with timestep too small at the switch-over; the plain operating point at fast_hot, 125 C, 2.2 V fell back to the transient one and to the zero state | replaced by the steering pair and an eighth of a unit |
+| 9 | strong resets (2u/1u) on kick and release, 10 fF on supply_low | brown-out runs at tt, 2.2 V and slow_cold, 3.6 V stopped with timestep too small at the detector's release | resets 0.5u/4u and 0.1 pF on supply_low |
+
+The plain operating point at slow_cold and 3.6 V still fails Newton with the detector in place and falls back to the transient one, which stopped at 500 us, before the filter bypass opens (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. The transient fallback now runs for 1 ms, in the configuration and in the command benches alike.
+
+The divider's own start-up (design review Z2) was tried on the way and is in the note on the divider's start-up attempts.
