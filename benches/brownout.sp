@@ -9,8 +9,10 @@ rumtrimref brown-outs of several depths
 * dip_level and ramps back in 10 us. The edge times are repeated in benches/brownout_post.py.
 vvdd VDD 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 6u {dip_level} 26u {dip_level} 36u {vdd} 150u {vdd})
 
-* A copy of isq_bias on a ramp of 20 mV/us from {vdd} finds the detector's falling trip
-vramp ramp 0 dc {vdd} pwl(0 {vdd} 5u {vdd} {5u + (vdd - 0.8) * 50u} 0.8)
+* A copy of isq_bias on a ramp of 10 mV/us from {vdd} finds the detector's falling trip during
+* the first dip. A ramp of 20 mV/us read it 25 mV low at fast_hot, so the dip meant to miss it by
+* 50 mV sat at the threshold, and copies started below {vdd} failed Newton at slow_cold.
+vramp ramp 0 dc {vdd} pwl(0 {vdd} 5u {vdd} {5u + (vdd - 1.2) * 100u} 1.2)
 xdetect ramp 0 pbias_r pcas_r kick_r pbias_cmp_r pcas_cmp_r isq_bias
 xjunction_r ramp 0 pbias_r pcas_r vbe_r ctat_junction
 
@@ -42,7 +44,7 @@ save VREF VDD ramp xreference.kick xreference.xbias.bypass_gate xreference.xbias
 * Dip to 0.8 V at code 0, with the ramp that finds the falling trip
 alterparam dip_level=0.8
 reset
-tran 1u 150u
+tran 1u 250u
 let half = v(xdetect.supply_low) - 0.5 * v(ramp)
 meas tran trip_time when half=0 rise=1
 meas tran trip_v find v(ramp) at=trip_time
