@@ -118,6 +118,19 @@ def load_startup(runs, corners):
     return curves, folder.parent
 
 
+def load_supply_events(runs):
+    steps = {}
+    dips = {}
+    for corner in CORNERS:
+        folder = runs.corner("line_events", corner, vdd=2.2)
+        steps[corner] = read_columns(folder / "line_events_code0.dat", 8, 0, 440e-6)[:2]
+        supply_folder = runs.corner("brownout", corner, vdd=2.2)
+        # VREF and VDD of the dip to 0.8 V at code 0
+        columns = read_columns(supply_folder / "brownout_code0_dip0.dat", 10, 0, 150e-6)
+        dips[corner] = columns[0], columns[1], columns[3]
+    return steps, dips, folder.parent.parent
+
+
 def load_noise(runs):
     density = {}
     rejection = {}
@@ -222,6 +235,28 @@ def draw_noise(density, rejection, source, path):
     finish(figure, source, path)
 
 
+def draw_supply_events(steps, dips, source, path):
+    figure, (step_axes, dip_axes) = plt.subplots(1, 2, figsize=(7.5, 3.7))
+    for corner in CORNERS:
+        time, vref = steps[corner]
+        step_axes.plot([value * 1e6 for value in time], [value * 1e3 for value in vref], color=COLOURS[corner],
+                       linewidth=0.8, label=corner)
+        time, vref, vdd = dips[corner]
+        dip_axes.plot([value * 1e6 for value in time], [value * 1e3 for value in vref], color=COLOURS[corner],
+                      linewidth=0.8, label=corner)
+    step_axes.set_title("Steps 2.2/3.6 V, then a droop 3.3/2.2 V", fontsize=10)
+    step_axes.set_xlabel("Time (us)")
+    step_axes.set_ylabel("VREF (mV)")
+    step_axes.set_xlim(0, 440)
+    dip_axes.set_title("20 us dip from 2.2 to 0.8 V at 5 us", fontsize=10)
+    dip_axes.set_xlabel("Time (us)")
+    dip_axes.set_xlim(0, 150)
+    for axes in (step_axes, dip_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    finish(figure, source, path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the benches' outputs.")
     parser.add_argument("--runs", type=Path, default=FULL_RUN,
@@ -246,6 +281,7 @@ def main():
         trim = load_trim(runs)
         startup = load_startup(runs, startup_corners)
         noise = load_noise(runs)
+        supply_events = load_supply_events(runs)
 
         # Draw the curves
         arguments.output.mkdir(parents=True, exist_ok=True)
@@ -253,6 +289,7 @@ def main():
         draw_trim(*trim, target, arguments.output / "datasheet_trim.png")
         draw_startup(*startup, arguments.output / "datasheet_startup.png")
         draw_noise(*noise, arguments.output / "datasheet_noise.png")
+        draw_supply_events(*supply_events, arguments.output / "datasheet_supply.png")
     except (PlotError, spice.SimulationError) as exc:
         print(f"datasheet plots failed: {exc}", file=sys.stderr)
         return 1
