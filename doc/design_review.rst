@@ -274,9 +274,9 @@ Review of the supply events
 The reference with both stages drawn was read against the supply events that a buck or LDO
 input makes inside and below the supply range, and the divider's start-up was checked on its
 own. Each case was run with the stages from their extraction and gmin 1e-13. The fixes are in
-isq_bias and the top netlist, and the figures after the fix come from `signoff sim` runs of the
-benches named, with isq_bias, ctat_junction, vdiv and the comparator from their schematics and
-the two stages extracted (doc/notes on the supply events). No requirement was eased.
+isq_bias and the top netlist, and the figures after the fix come from the CI run at commit
+0ced595, with isq_bias, ctat_junction, vdiv and the comparator from their schematics and the two
+stages extracted (doc/notes on the supply events). No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +296,8 @@ the two stages extracted (doc/notes on the supply events). No requirement was ea
      - CKICK now sits on vdd, so kick follows a step and the precharge fires only after a
        reset. The bias lines follow VDD through an edge: 15 pF from pbias_diode and 2.4 pF
        from pcas to vdd, since the routes put about 2% of pbias's capacitance on vss. Steps
-       now move VREF by at most 4.15% (slow_cold) and it is back within 1% by 19.3 us; the
-       droop by 3.08%, back by 15.8 us (line_events bench).
+       now move VREF by at most 4.15% (slow_cold) and it is back within 1% by 19.9 us; the
+       droop by 3.08%, back by 16.6 us (line_events bench).
      - rows line_step_peak, line_step_recovery, droop_peak, droop_recovery at every corner,
        codes 0 and 31
    * - S2
@@ -308,10 +308,12 @@ the two stages extracted (doc/notes on the supply events). No requirement was ea
      - A supply-low detector in isq_bias resets kick and release while VDD is below the
        stages' headroom, so the bypass holds pbias on its diode and the mirrors are
        precharged on the return. The peaks are now at most 106.2% and VREF is back within
-       1% by 64.2 us after VDD returns (brownout bench, dips to 0.8, 1.2, 1.6 V and just
-       above the falling trip, both supplies).
+       1% by 59.2 us after VDD returns (brownout bench, dips to 0.8, 1.2, 1.6 V and just
+       above the falling trip, both supplies). A dip to 0.5 V, where the bias itself nearly
+       stops, is not caught: neither st nor the detector resets kick, and the start-up
+       bench's dip peaks at 119.0% at tt and 2.2 V and 116.7% at fast_hot (open).
      - rows brownout_depth_peak and brownout_depth_recovery at every corner, 2.2 and 3.6 V,
-       codes 0 and 31; brownout_peak (dip to 0.5 V) kept
+       codes 0 and 31 (met); brownout_peak, dip to 0.5 V (unmet, pending row)
    * - S3
      - At tt, VDD falling from 3.6 to 2.2 V in 1 us left pbias 12 mV off its diode; VREF fell
        by up to 3.6% and stayed outside 1% from 401.2 to 453.1 us. About 1.4% of pbias's
@@ -339,9 +341,10 @@ the two stages extracted (doc/notes on the supply events). No requirement was ea
      - Serious
      - The detector is a replica of the last stage's stack: a unit leg, M12 at its current
        density, and an hv NMOS near its zero-TC density in place of VREF, against half a
-       unit, with an eighth of a unit of hysteresis. It falls at 1.38 to 1.67 V and releases
-       at 1.56 to 1.84 V over the corners, and at most 1.746 V over 20 mismatch samples at
-       tt (detector bench). The brownout bench adds a dip 50 mV above the falling trip.
+       unit, with an eighth of a unit of hysteresis. On a 1 mV/us ramp it falls at 1.40 to
+       1.68 V and releases at 1.53 to 1.81 V over the corners, and at most 1.712 V over 20
+       mismatch samples at tt (detector bench). The brownout bench adds a dip 50 mV above the
+       falling trip.
      - rows detector_release, detector_release_mismatch, detector_hysteresis, detector_start,
        brownout_depth_peak
    * - P2
@@ -366,6 +369,7 @@ the two stages extracted (doc/notes on the supply events). No requirement was ea
      - Medium: CI over its time
      - The event benches start from the settled operating point and check it at time zero
        (VREF near the target, kick and the bypass gate high, the detector released), with a
-       nodeset that lets Newton reach it at slow_cold. Steps and droop share one transient per
-       code; each dip is 150 us.
+       nodeset that lets Newton reach it at most corners. Steps and droop share one transient
+       per code; each dip is 150 us. The new benches took about 17 CPU-minutes of the CI run
+       (brownout 13.2, line_events 3.3, detector 0.9).
      - CPU time of the new benches in the closing note of the work

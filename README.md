@@ -17,43 +17,51 @@ VTRIM (tester, 1 kohm) ───────────────────
                                                                  TRIM[4:0], HALF ◄─────────────────────┘  CODE[4:0], DONE
 ```
 
-isq_bias also drives two lines that the diagram leaves out. kick stays low for about 25 us after the bias starts, or after a fast return of VDD, and holds the mirror gates of stages 2 to 4 above their operating points, so VREF approaches its final value from below instead of overshooting (doc/notes on the VREF peak at power-up). pbias_cmp and pcas_cmp bias the comparator alone, so its power-down switches do not load the bias of the stages.
+isq_bias also drives two lines that the diagram leaves out. kick is held low while the bias starts and while VDD is below the stages' headroom, and two unit legs then charge it, so for some 20 to 40 us it holds the mirror gates of stages 2 to 4 above their operating points and VREF approaches its final value from below instead of overshooting (doc/notes on the VREF peak at power-up). pbias_cmp and pcas_cmp bias the comparator alone, so its power-down switches do not load the bias of the stages.
 
-pbias leaves isq_bias through a low-pass filter (a 4.4 Mohm long PMOS and 7 pF of MIM, corner near 2.4 kHz at tt), which keeps the noise of the bias core out of the four stage tails. A bypass shorts the filter while the bias starts and after a supply dip, and opens 168 to 573 us after VDD starts to rise (gate of the bypass at 90% of VDD, startup bench at 2.2 and 3.6 V and three corners). VREF moves by at most 0.11% as it opens (doc/notes on the output noise).
+pbias leaves isq_bias through a low-pass filter (a 4.4 Mohm long PMOS and 7 pF of MIM, corner near 2.4 kHz at tt), which keeps the noise of the bias core out of the four stage tails. A bypass shorts the filter while the bias starts, and opens 174 to 605 us after VDD starts to rise (gate of the bypass at 90% of VDD, startup bench at 2.2 and 3.6 V and three corners). VREF moves by at most 0.06% as it opens (doc/notes on the output noise).
+
+VREF holds through the supply events of a buck or LDO input (doc/notes on the supply events). kick's capacitor sits on VDD, so a step inside the supply range does not start the precharge again. pbias_diode and pcas are held to VDD by 15 pF and 2.4 pF, so a fast edge moves the tails little. A fast rise, or a fall faster than about 5 mV/us (a one-shot), closes the filter's bypass, and the filter starts again from its input. A supply-low detector, a replica of the last stage's stack against half a unit, resets kick and the bypass while VDD is below 1.40 to 1.68 V and releases them above 1.53 to 1.81 V (1 mV/us ramp, three corners). The top netlist carries an estimated capacitance on each route between cells until the macro is drawn.
 
 The leaf cells are xschem schematics in `xschem/`, typed out by the generator scripts beside them. The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 2735ddb, which ran `signoff run` on both configurations (SIGNOFF OPEN for signoff/rumtrimref.toml, whose only open item is the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit 0ced595, which ran `signoff run` on both configurations (SIGNOFF FAIL for signoff/rumtrimref.toml, whose failed row, the peak after a dip to 0.5 V, is now on the pending list with the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 14.6 to 29.5 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
-| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 19.6 to 37.3 ppm/C | tt | extracted core, drift bench |
-| VREF after the search, 20 mismatch samples | within +-0.6% | -0.18 to +0.16% | tt | extracted core, search bench |
-| VREF before trim, 20 mismatch samples | reported | 581.6 mV mean, 2.61 mV sigma | tt, code 16 | extracted core, search bench |
-| Search at each corner | within +-0.6% | -0.04% (tt), -0.11% (slow_cold), -0.16% (fast_hot) | each corner | extracted core, search bench |
+| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 17.5 to 29.5 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
+| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 18.8 to 39.8 ppm/C | tt | extracted core, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.16 to +0.20% | tt | extracted core, search bench |
+| VREF before trim, 20 mismatch samples | reported | 582.3 mV mean, 3.35 mV sigma | tt, code 16 | extracted core, search bench |
+| Search at each corner | within +-0.6% | +0.01% (tt), -0.07% (slow_cold), -0.12% (fast_hot) | each corner | extracted core, search bench |
 | Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.006 to 0.045 %/V | three corners | extracted core, line bench |
-| Supply current, comparator off | at most 8 uA | 5.75 uA | tt | extracted core, idd bench |
-| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 44.1 to 70.7 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
-| VREF peak during the ramp (project row) | at most 110% of final | 101.1 to 103.3% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF move while the bias filter's bypass opens (project row) | at most 1% | 0.017 to 0.108% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF peak after a dip to 0.5 V at 800 us (project row) | at most 110% of final | 102.8 to 106.9% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF step at comparator power-up (project row) | at most 1% | 0.38 to 0.58% | three corners | extracted core, search bench |
+| Supply current, comparator off | at most 8 uA | 6.42 uA | tt | extracted core, idd bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 37.1 to 78.4 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
+| VREF peak during the ramp (project row) | at most 110% of final | 100.6 to 106.8% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF move while the bias filter's bypass opens (project row) | at most 1% | 0.024 to 0.056% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V at 800 us (project row) | at most 110% of final | 102.1 to 119.0%, unmet at tt and 2.2 V and at fast_hot (pending) | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF through supply steps 2.2/3.6 V, 1 us and 100 ns edges (project rows) | at most 5%, back within 1% by 30 us | 2.98 to 4.15%, 9.4 to 19.9 us | three corners, codes 0 and 31 | extracted core, line_events bench |
+| VREF through a droop 3.3/2.2/3.3 V (project rows) | at most 5%, back within 1% by 30 us | 2.36 to 3.08%, 7.6 to 16.6 us | three corners, codes 0 and 31 | extracted core, line_events bench |
+| VREF after 20 us dips to 0.8, 1.2, 1.6 V and 50 mV above the detector's trip (project rows) | at most 110%, back within 1% by 100 us | 104.8 to 106.2%, 21.7 to 59.2 us | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, brownout bench |
+| Supply-low detector release (project rows) | at most 2.1 V | 1.53 to 1.81 V, at most 1.71 V over 20 samples at tt; hysteresis 124 to 135 mV | three corners | schematic, detector bench |
+| VREF step at comparator power-up (project row) | at most 1% | 0.38 to 0.57% | three corners | extracted core, search bench |
 | VREF step at DONE (project row) | at most 1% | 0.14 to 0.25% | three corners | extracted core, search bench |
-| Phase margin of the four stage loops | at least 45 deg | 62.5 to 68.6 deg | three corners, codes 0, 16, 31 | extracted core, stability bench |
-| Trim yield, 1000 samples | at least 99% | 100% | three corners | model, model bench |
+| Phase margin of the four stage loops | at least 45 deg | 62.5 to 68.5 deg | three corners, codes 0, 16, 31 | extracted core, stability bench |
+| Trim yield, 1000 samples | at least 99% | 99.9% (tt), 100% (slow_cold, fast_hot) | three corners | model, model bench |
 | Model against transistors, midscale | within 1 mV | 0.15 to 0.27 mV | three corners | model and extracted core, model bench |
 | SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
 | Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
 | Drawn core: DRC, LVS, stage loops, trim steps | 0 errors, match, 45 deg, monotonic | 0, match, met, met | three corners | extracted core, drawn-core configuration |
-| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 89.4 (tt), 100.4 (slow_cold), 91.4 (fast_hot) uVrms | three corners | extracted core, noise bench |
+| Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 89.1 (tt), 99.3 (slow_cold), 91.1 (fast_hot) uVrms | three corners | extracted core, noise bench |
 | Drift at typical (stretch) | at most 40 ppm/C | 20.4 ppm/C | tt | extracted core, drift bench |
 
-The model bench also gives, at each corner and 3.3 V: a VREF sigma before trim of 3.13 mV (against the 2.61 mV of the 20 transistor samples), a comparator offset sigma of 0.244 mV from its own mismatch run at 27 C, and an output noise of 87.5 (tt), 103.6 (slow_cold) and 89.6 (fast_hot) uVrms, 1.4 to 3.8% below the .noise of the whole reference in the same bench. With pbias filtered, the bias lines give 18 to 21% of the noise power.
+The model bench also gives, at each corner and 3.3 V: a VREF sigma before trim of 3.14 to 3.15 mV (against the 3.35 mV of the 20 transistor samples), a comparator offset sigma of 0.244 mV from its own mismatch run at 27 C, and an output noise of 87.3 (tt), 103.4 (slow_cold) and 89.4 (fast_hot) uVrms, 1.3 to 3.0% below the .noise of the whole reference in the same bench.
 
-The project's own rows add the trim steps (monotonic, largest step 1.06 times the mean at 27 C and 1.05 at 125 C), the trim range (-16.3 to -29.0 mV and +17.1 to +30.2 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
+VREF's output resistance at DC is 278 kohm at tt, 327 kohm at slow_cold and 255 kohm at fast_hot (line bench, a 10 nA sink). VREF is meant to drive gate inputs only: a DC load of 1 nA moves it by about 0.06%.
+
+The project's own rows add the trim steps (monotonic, largest step 1.05 times the mean at 27 C and at 125 C), the trim range (-16.1 to -28.8 mV and +17.4 to +30.5 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
 
 ## The nominal value
 
@@ -100,7 +108,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | sar_inverted_decision | the SAR clears a bit when VREF is below VTRIM | the logic bench |
 | mirror_row_output_on_diode | one output unit of a ptat_stage mirror row drawn onto the diode track | LVS of ptat_stage (drawn-core configuration) |
 
-mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 89.0% at tt, 86.2% at slow_cold and 90.5% at fast_hot, against at least 99% (signoff's fault run in the CI run at commit 2735ddb).
+mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 87.0% at tt, 86.9% at slow_cold and 87.5% at fast_hot, against at least 99% (signoff's fault run in the CI run at commit 0ced595).
 
 ## Layout
 

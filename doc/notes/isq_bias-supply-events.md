@@ -30,15 +30,15 @@ Every figure below is from the schematics of isq_bias, ctat_junction, vdiv and t
 | 7 | kick leg of 2 units | start-up 63.6 to 79.5 us at slow_cold, peaks at most 104.5% at the three corners | kept |
 | 8 | quarter unit switched into supply_low by an inverter | 5 of 60 detector mismatch runs stopped with timestep too small at the switch-over; the plain operating point at fast_hot, 125 C, 2.2 V fell back to the transient one and to the zero state | replaced by the steering pair and an eighth of a unit |
 | 9 | strong resets (2u/1u) on kick and release, 10 fF on supply_low | brown-out runs at tt, 2.2 V and slow_cold, 3.6 V stopped with timestep too small at the detector's release | 0.1 pF on supply_low, resets 0.5u/4u |
-| 10 | resets 0.5u/4u, the design kept | the start-up bench's dip to 0.5 V peaks at 119.02% at tt and 2.2 V (112.71% at code 31), every other corner and supply 102.96 to 104.7% (CI run at commit 0ced595) | open: the bias almost stops at 0.5 V and restarts over some 70 us, the half unit leg carries nothing meanwhile, so supply_low never rises and kick rides up with VDD on CKICK |
+| 10 | resets 0.5u/4u, the design kept | the start-up bench's dip to 0.5 V peaks at 119.02% at tt and 2.2 V, 116.66% at fast_hot and 2.2 V and 114.62% at fast_hot and 3.6 V (code 0), 102.07 to 104.92% at slow_cold and at tt and 3.6 V (CI run at commit 0ced595) | open: the bias almost stops at 0.5 V and restarts over some 70 us, the half unit leg carries nothing meanwhile, so supply_low never rises and kick rides up with VDD on CKICK |
 | 11 | resets of 2u/1u | 119.02% at tt and 2.2 V, unchanged (startup bench) | dropped |
 | 12 | a stack of three 0.3u/200u PMOS from vdd on supply_low, as on st | 104.4% after the 0.5 V dip at tt (hand deck), but the stack outpulled the replica at 3.6 V: the filter bypass never opened at tt and slow_cold, 3.6 V (startup bench) | dropped |
 | 13 | a stack of eight, with resets of 2u/1u and then of 0.5u/4u | the detector bench stopped with timestep too small at the switch-over, at slow_cold and in 12 of 20 mismatch samples at tt | dropped |
 
-The plain operating point at slow_cold and 3.6 V still fails Newton with the detector in place and falls back to the transient one, which stopped at 500 us, before the filter bypass opens (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. The transient fallback now runs for 1 ms, in the configuration and in the command benches alike.
+The plain operating point at slow_cold fails Newton with the detector in place and falls back to the transient one, which stops at 500 us, before the filter bypass opens at 3.6 V (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. A fallback of 1 ms fixed that, but it doubled the cost of every fallback: the CI run at commit 0ced595 took 307 CPU-minutes, with 119 fallbacks in the search, drift, model, stability and trim benches. Every deck of the whole reference now sets nodesets on supply_low, release, the bypass lines, kick and st at their settled levels, which lets Newton converge there, and the fallback is back at 500 us.
 
 The divider's own start-up (design review Z2) was tried on the way and is in the note on the divider's start-up attempts.
 
 ## Open: the dip to 0.5 V at tt
 
-The start-up bench's dip to 0.5 V, at 800 us and after the bypass has opened, peaks at 119.02% of final at tt and 2.2 V (code 0). At 0.5 V the bias core nearly stops but st stays below 0.45 V, so neither st nor the detector resets kick, whose capacitor now follows VDD. The core then restarts over some 70 us with the mirrors not precharged. The dips of the brownout bench to 0.8 V and above, and the same 0.5 V dip at the other corners and at 3.6 V, meet the row. A reset that acts while the bias itself is weak needs a current that does not come from the bias, and the three tries above either outpulled the detector at 3.6 V or stopped the simulator at the switch-over. The row stays on the pending list.
+The start-up bench's dip to 0.5 V, at 800 us and after the bypass has opened, peaks at 119.02% of final at tt and 2.2 V, 116.66% at fast_hot and 2.2 V and 114.62% at fast_hot and 3.6 V (code 0, CI run at commit 0ced595). At 0.5 V the bias core nearly stops but st stays below 0.45 V, so neither st nor the detector resets kick, whose capacitor now follows VDD. The core then restarts over some 70 us with the mirrors not precharged. The dips of the brownout bench to 0.8 V and above meet their rows, and the 0.5 V dip meets its row at slow_cold and at tt and 3.6 V (102.07 to 104.92%). A reset that acts while the bias itself is weak needs a current that does not come from the bias, and the three tries above either outpulled the detector at 3.6 V or stopped the simulator at the switch-over. The row stays on the pending list.

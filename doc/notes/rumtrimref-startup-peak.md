@@ -34,3 +34,5 @@ The wider divider that raised the zero-TC voltage carries about 0.5 nA at slow_c
 ## Open case
 
 A dip to 0.8 V is not covered. At fast_hot the bias keeps running at 0.8 V, so kick follows VDD down instead of being reset, and the stages recover while VDD passes 1.2 to 1.5 V, below the supply range. Before the divider change VREF then peaked at 126.1 to 128.3% of final (`signoff sim signoff/rumtrimref.toml startup --corner fast_hot --schematic --at dip_level=0.8`, schematic). On the present design, with the first stage left without precharge and the core extracted, it peaks at 111.0% at 2.2 V and 103.2% at 3.6 V (the same command without --schematic). It stays in signoff/pending.
+
+The dip to 0.8 V is now covered by the supply-low detector of isq_bias, and a dip to 0.5 V has become the open case (doc/notes on the supply events).
