@@ -334,7 +334,7 @@ def nodeset_lines(corner, temperature):
     """Node voltages of the nominal operating point, and VREF, from a run with the usual convergence aids."""
     name = f"mismatch_nominal_{temperature:g}"
     lines = decks.preamble(f"nominal operating point at {temperature:g} C", corner, temperature)
-    lines += reference_lines(corner) + decks.settled_nodesets() + [".control", "op", "print all", ".endc", ".end", ""]
+    lines += reference_lines(corner) + [".control", "op", "print all", ".endc", ".end", ""]
     log = spice.run("\n".join(lines), corner.workdir, name)
     nodesets, vref = [], None
     for match in re.finditer(rf"^(\S+) = ({spice.NUMBER})$", log, re.MULTILINE):

@@ -75,7 +75,7 @@ def main():
         print(f"loops at code {code}", flush=True)
         lines = decks.preamble(f"rumtrimref loop stability at code {code}", corner)
         lines += [f"vvdd VDD 0 {corner.vdd:g}", f"vdvdd DVDD 0 {corner.dvdd:g}", "vtrim_pin VTRIM 0 {vztc}"]
-        lines += reference_copy(code, corner.dvdd) + decks.settled_nodesets(prefix="") + control()
+        lines += reference_copy(code, corner.dvdd) + control()
         log = spice.run("\n".join(lines), corner.workdir, f"stability_code{code}")
         found = dict(MARGIN_LINE.findall(log))
         if sorted(found) != [str(stage) for stage in STAGES]:

@@ -32,7 +32,6 @@ def code_sweep_deck(corner, temperature, half=False):
         "vtrim_pin VTRIM 0 {vztc}",
         *code_sources(corner.dvdd, half),
         decks.REFERENCE,
-        *decks.settled_nodesets(),
         ".control",
         "save VREF",
         "dc vcode 0 31 1",

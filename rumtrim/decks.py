@@ -15,18 +15,6 @@ STOP_US = 200.0
 REFERENCE = "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref"
 
 
-def settled_nodesets(prefix="xreference."):
-    """Nodesets of isq_bias's start-up lines in the settled state.
-
-    Without them Newton fails at the cold corner since the supply-low detector was added, and
-    each operating point falls back to the transient one, which costs about a millisecond of
-    transient."""
-    return [
-        f".nodeset v({prefix}xbias.supply_low)=0.07 v({prefix}xbias.release)={{vdd}} v({prefix}xbias.bypass_gate)={{vdd}}",
-        f"+ v({prefix}kick)={{vdd}} v({prefix}xbias.st)=0 v({prefix}xbias.bypass)=0",
-    ]
-
-
 def preamble(title, corner, temperature=None):
     lines = [
         title,
@@ -90,7 +78,6 @@ def trim_search(corner, temperature=None):
         "* reference with the 1 pF load",
         REFERENCE,
         "cload VREF 0 1p",
-        *settled_nodesets(),
         "",
         ".control",
         "save VREF CODE4 CODE3 CODE2 CODE1 CODE0 DONE HALF CMP_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
@@ -119,7 +106,6 @@ def temperature_sweep(corner, code, table, step=5):
         *static_trim_sources(code, corner.dvdd),
         REFERENCE,
         "cload VREF 0 1p",
-        *settled_nodesets(),
         ".control",
         "save VREF",
         f"dc temp 125 -40 -{step}",

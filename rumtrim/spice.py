@@ -12,9 +12,10 @@ ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|simulation\(s\) aborted|timestep
                         re.IGNORECASE)
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# Let the transient fallback of the operating point run for 500 us. The default of 10 us
-# stops before the bias loop has settled at slow_cold and leaves a false state.
-OPTRAN = "optran 1 1 1 1u 500u 0"
+# Let the transient fallback of the operating point run for 1 ms. The default of 10 us
+# stops before the bias loop has settled at slow_cold and leaves a false state, and the
+# filter bypass opens up to 606 us after the supply rises.
+OPTRAN = "optran 1 1 1 1u 1m 0"
 
 
 class SimulationError(RuntimeError):

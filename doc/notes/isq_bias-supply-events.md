@@ -35,7 +35,7 @@ Every figure below is from the schematics of isq_bias, ctat_junction, vdiv and t
 | 12 | a stack of three 0.3u/200u PMOS from vdd on supply_low, as on st | 104.4% after the 0.5 V dip at tt (hand deck), but the stack outpulled the replica at 3.6 V: the filter bypass never opened at tt and slow_cold, 3.6 V (startup bench) | dropped |
 | 13 | a stack of eight, with resets of 2u/1u and then of 0.5u/4u | the detector bench stopped with timestep too small at the switch-over, at slow_cold and in 12 of 20 mismatch samples at tt | dropped |
 
-The plain operating point at slow_cold fails Newton with the detector in place and falls back to the transient one, which stops at 500 us, before the filter bypass opens at 3.6 V (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. A fallback of 1 ms fixed that, but it doubled the cost of every fallback: the CI run at commit 0ced595 took 307 CPU-minutes, with 119 fallbacks in the search, drift, model, stability and trim benches. Every deck of the whole reference now sets nodesets on supply_low, release, the bypass lines, kick and st at their settled levels, which lets Newton converge there, and the fallback is back at 500 us.
+The plain operating point at slow_cold fails Newton with the detector in place and falls back to the transient one, which stopped at 500 us, before the filter bypass opens at 3.6 V (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. The transient fallback now runs for 1 ms, in the configuration and in the command benches alike, and the event benches set nodesets on supply_low, release, the bypass lines, kick and st at their settled levels. The longer fallback doubles the cost of every fallback: the CI run at commit 0ced595 took 307 CPU-minutes, with 119 fallbacks in the search, drift, model, stability and trim benches. The same nodesets in every deck of the whole reference, with the fallback back at 500 us, were tried once in CI and dropped: the model bench at slow_cold ran past its 20 minutes, and the brown-out run at fast_hot and 2.2 V stopped with timestep too small at the first dip.
 
 The divider's own start-up (design review Z2) was tried on the way and is in the note on the divider's start-up attempts.
 
