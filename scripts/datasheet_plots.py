@@ -125,9 +125,8 @@ def load_supply_events(runs):
         folder = runs.corner("line_events", corner, vdd=2.2)
         steps[corner] = read_columns(folder / "line_events_code0.dat", 8, 0, 440e-6)[:2]
         supply_folder = runs.corner("brownout", corner, vdd=2.2)
-        # VREF and VDD of the dip to 0.8 V at code 0
-        columns = read_columns(supply_folder / "brownout_code0_dip0.dat", 10, 0, 150e-6)
-        dips[corner] = columns[0], columns[1], columns[3]
+        # VREF of the dip to 0.8 V at code 0
+        dips[corner] = read_columns(supply_folder / "brownout_code0_dip0.dat", 10, 0, 150e-6)[:2]
     return steps, dips, folder.parent.parent
 
 
@@ -241,7 +240,7 @@ def draw_supply_events(steps, dips, source, path):
         time, vref = steps[corner]
         step_axes.plot([value * 1e6 for value in time], [value * 1e3 for value in vref], color=COLOURS[corner],
                        linewidth=0.8, label=corner)
-        time, vref, vdd = dips[corner]
+        time, vref = dips[corner]
         dip_axes.plot([value * 1e6 for value in time], [value * 1e3 for value in vref], color=COLOURS[corner],
                       linewidth=0.8, label=corner)
     step_axes.set_title("Steps 2.2/3.6 V, then a droop 3.3/2.2 V", fontsize=10)
