@@ -334,32 +334,27 @@ def nodeset_lines(corner, temperature):
     """Node voltages of the nominal operating point, and VREF, from a run with the usual convergence aids."""
     name = f"mismatch_nominal_{temperature:g}"
     lines = decks.preamble(f"nominal operating point at {temperature:g} C", corner, temperature)
-    lines += reference_lines(corner) + [".control", "op", "print all", ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), corner.workdir, name)
-    nodesets, vref = [], None
-    for match in re.finditer(rf"^(\S+) = ({spice.NUMBER})$", log, re.MULTILINE):
-        node, value = match.groups()
-        if node == "vref":
-            vref = float(value)
-        if "#" not in node and not node.startswith(("n.", "q.")):
-            nodesets.append(f".nodeset v({node})={value}")
-    if vref is None:
+    nodesets, voltages = spice.operating_nodesets(lines + reference_lines(corner), corner.workdir, name)
+    if "vref" not in voltages:
         raise spice.SimulationError(f"{name}: VREF missing from the operating point")
-    return nodesets, vref
+    return nodesets, voltages["vref"]
 
 
 def sensitivity_deck(corner, temperature, nodesets, parameters):
-    """Central differences of VREF against each mismatch parameter, started from the nominal nodes."""
+    """Forward differences of VREF against each mismatch parameter, started from the nominal nodes.
+
+    One step up of each parameter: a step down as well (central differences) changed the slopes by
+    about 0.5 % (1.332 and 1.346 mV for 1 mV on the first bias device at slow_cold) at twice the runs.
+    """
     lines = decks.preamble(f"mismatch sensitivities at {temperature:g} C", corner, temperature)
     lines += reference_lines(corner) + nodesets
-    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", "save VREF", "op", "let settled = v(VREF)",
+    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", spice.NODESET_OPTRAN, "save VREF", "op",
+              "let settled = v(VREF)",
               "print settled", "op", "let nominal = v(VREF)", "print nominal"]
     for index, (_, path, term, _) in enumerate(parameters):
         base = 0.0 if term == "delvto" else 1.0
-        for sign, label in ((1, "plus"), (-1, "minus")):
-            lines += [f"alter {path} = {base + sign * STEPS[term]:g}", "op", f"let {label}_{index} = v(VREF)",
-                      f"print {label}_{index}"]
-        lines.append(f"alter {path} = {base:g}")
+        lines += [f"alter {path} = {base + STEPS[term]:g}", "op", f"let plus_{index} = v(VREF)",
+                  f"print plus_{index}", f"alter {path} = {base:g}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -389,8 +384,7 @@ def sensitivities(corner, parameters, sweep_temps, sweep_vref, temperature):
     log = spice.run(sensitivity_deck(corner, temperature, nodesets, parameters), corner.workdir, name)
     if len(re.findall(r"transient op started", log, re.IGNORECASE)) > 1:
         raise spice.SimulationError(f"{name}: an altered operating point needed the transient fallback")
-    labels = ["settled", "nominal"] + [f"{label}_{k}" for k in range(len(parameters))
-                                       for label in ("plus", "minus")]
+    labels = ["settled", "nominal"] + [f"plus_{k}" for k in range(len(parameters))]
     values = spice.figures(log, labels)
     for label, found in (("plain operating point", vref), ("first run with node sets", values["settled"]),
                          ("second run with node sets", values["nominal"])):
@@ -398,9 +392,8 @@ def sensitivities(corner, parameters, sweep_temps, sweep_vref, temperature):
             raise spice.SimulationError(f"{name}: VREF {found:.6f} V from the {label}, "
                                         f"{swept:.6f} V in the temperature sweep")
     plus = [values[f"plus_{k}"] for k in range(len(parameters))]
-    minus = [values[f"minus_{k}"] for k in range(len(parameters))]
     steps = np.array([STEPS[term] for _, _, term, _ in parameters])
-    return model.central_difference(plus, minus, steps)
+    return model.forward_difference(plus, values["nominal"], steps)
 
 
 def run_sweep(corner, name, text, columns):
@@ -711,7 +704,9 @@ def staircase_deck(corner, temperature, target, path, value):
         ".control",
         f"alter {path} = {value:.9g}",
         "save out",
-        f"tran 20n {stop:g}u",
+        # the clock edges are breakpoints and the step control resolves each strobe, so the step may
+        # grow to 250 ns between them (the same decisions as with 20 ns steps, in half the time)
+        f"tran 20n {stop:g}u 0 250n",
     ]
     for step in range(len(levels)):
         lines.append(f"meas tran out_{step} find v(out) at={(SETTLE_PERIODS + step + 1) * period - READ_GUARD_US:g}u")

@@ -41,7 +41,7 @@ def reference_copy(code, dvdd):
 
 
 def control():
-    lines = [".control"]
+    lines = [".control", spice.NODESET_OPTRAN]
     for stage in STAGES:
         run = 2 * (stage - 1)
         voltage_plot, current_plot = f"ac{run + 1}", f"ac{run + 2}"
@@ -75,8 +75,10 @@ def main():
         print(f"loops at code {code}", flush=True)
         lines = decks.preamble(f"rumtrimref loop stability at code {code}", corner)
         lines += [f"vvdd VDD 0 {corner.vdd:g}", f"vdvdd DVDD 0 {corner.dvdd:g}", "vtrim_pin VTRIM 0 {vztc}"]
-        lines += reference_copy(code, corner.dvdd) + control()
-        log = spice.run("\n".join(lines), corner.workdir, f"stability_code{code}")
+        lines += reference_copy(code, corner.dvdd)
+        # Each ac analysis solves the operating point again: start all eight from the first one's nodes
+        nodesets, _ = spice.operating_nodesets(lines, corner.workdir, f"stability_op_code{code}")
+        log = spice.run("\n".join(lines + nodesets + control()), corner.workdir, f"stability_code{code}")
         found = dict(MARGIN_LINE.findall(log))
         if sorted(found) != [str(stage) for stage in STAGES]:
             raise spice.SimulationError(f"code {code}: phase margins missing from the log")

@@ -36,13 +36,13 @@ cload VREF 0 1p
 save VREF xreference.xbias.bypass_gate
 dc temp 125 -40 -5
 wrdata startup_op_code0.dat v(VREF)
-tran 50n 950u
+tran 50n 950u 0 250n
 wrdata startup_code0.dat v(VREF) v(xreference.xbias.bypass_gate)
 alterparam fuse_level=1
 reset
 dc temp 125 -40 -5
 wrdata startup_op_code31.dat v(VREF)
-tran 50n 950u
+tran 50n 950u 0 250n
 wrdata startup_code31.dat v(VREF) v(xreference.xbias.bypass_gate)
 .endc
 .end

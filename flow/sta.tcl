@@ -11,7 +11,8 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# worst_slack is in the library's time unit, ns
 set setup [sta::worst_slack -max]
 set hold [sta::worst_slack -min]
-puts "setup_slack_ns = [format %.4f [expr {$setup / 1000.0}]]"
-puts "hold_slack_ns = [format %.4f [expr {$hold / 1000.0}]]"
+puts "setup_slack_ns = [format %.4f $setup]"
+puts "hold_slack_ns = [format %.4f $hold]"

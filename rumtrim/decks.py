@@ -11,6 +11,10 @@ TRIM_ENABLE_US = 12.0
 PRETRIM_US = (8.0, 11.0)
 FINAL_US = (185.0, 195.0)
 STOP_US = 200.0
+# Largest time step of the search: the clock and bridge edges are breakpoints and the step control
+# resolves each strobe, so between edges the step may grow to 200 ns (the same code and final VREF
+# as with 20 ns steps, at two thirds of the time)
+MAX_STEP_NS = 200.0
 
 REFERENCE = "xreference VDD DVDD 0 VREF VTRIM CMP_CLK CMP_EN CMP_OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF rumtrimref"
 
@@ -81,7 +85,7 @@ def trim_search(corner, temperature=None):
         "",
         ".control",
         "save VREF CODE4 CODE3 CODE2 CODE1 CODE0 DONE HALF CMP_EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0",
-        f"tran 20n {STOP_US:g}u",
+        f"tran 20n {STOP_US:g}u 0 {MAX_STEP_NS:g}n",
         "wrdata search_wave.dat v(VREF) v(CMP_EN) v(DONE) v(HALF) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)",
         f"meas tran vref_pretrim avg v(VREF) from={PRETRIM_US[0]:g}u to={PRETRIM_US[1]:g}u",
         f"meas tran vref_final avg v(VREF) from={FINAL_US[0]:g}u to={FINAL_US[1]:g}u",

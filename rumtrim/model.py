@@ -245,6 +245,16 @@ def central_difference(plus, minus, step):
     return (plus - minus) / (2 * step)
 
 
+def forward_difference(plus, nominal, step):
+    """Slopes from one run at +step of each parameter against the nominal run."""
+    plus, step = (np.asarray(values, dtype=float) for values in (plus, step))
+    if not np.all(step > 0):
+        raise ModelError("difference: the step must be positive")
+    if plus.shape != step.shape or not (np.all(np.isfinite(plus)) and np.isfinite(nominal)):
+        raise ModelError("difference: runs differ in shape or hold a non-finite value")
+    return (plus - nominal) / step
+
+
 def lagrange_rest(temp_c, cold, hot, low=T_LOW, high=T_HIGH):
     """Parabola that is zero at 27 C and takes the given values at the two ends."""
     temp_c = np.asarray(temp_c, dtype=float)

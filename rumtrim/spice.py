@@ -15,7 +15,12 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # Let the transient fallback of the operating point run for 1 ms. The default of 10 us
 # stops before the bias loop has settled at slow_cold and leaves a false state, and the
 # filter bypass opens up to 606 us after the supply rises.
-OPTRAN = "optran 1 1 1 1u 1m 0"
+# Newton from the initial guess runs first (the leading 0), as in the project's configuration.
+OPTRAN = "optran 0 1 1 1u 1m 0"
+# Analyses that start from the node sets of a solved operating point converge at once without
+# that first run, which then only adds a failed Newton run and gmin stepping to each point
+# (345 points of a sensitivity deck at slow_cold: 356 s with it).
+NODESET_OPTRAN = "optran 1 1 1 1u 1m 0"
 
 
 class SimulationError(RuntimeError):
@@ -72,6 +77,23 @@ def run(deck_text, workdir, name, timeout=1800):
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log_path})")
     return log
+
+
+def operating_nodesets(circuit_lines, workdir, name):
+    """Node sets of every node voltage of the circuit's operating point, and the printed voltages.
+
+    circuit_lines is a deck without its control section and end. The operating point may need the
+    transient fallback; later analyses of the same circuit that start from these node sets do not.
+    """
+    log = run("\n".join(list(circuit_lines) + [".control", "op", "print all", ".endc", ".end", ""]), workdir, name)
+    voltages = {}
+    for match in re.finditer(rf"^(\S+) = ({NUMBER})$", log, re.MULTILINE):
+        node, value = match.groups()
+        if "#" not in node and not node.startswith(("n.", "q.")):
+            voltages[node] = float(value)
+    if not voltages:
+        raise SimulationError(f"{name}: no node voltages in the operating point")
+    return [f".nodeset v({node})={value:.10e}" for node, value in voltages.items()], voltages
 
 
 def figures(log, names):

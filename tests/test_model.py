@@ -222,6 +222,21 @@ def test_central_difference_known_slopes():
     assert model.central_difference(minus, plus, steps) == pytest.approx([-1.2, 1.0, -0.01], rel=1e-9)
 
 
+def test_forward_difference_known_slopes():
+    plus = np.array([0.5012, 0.4990, 0.5001])
+    steps = np.array([1e-3, 1e-3, 1e-2])
+    assert model.forward_difference(plus, 0.5, steps) == pytest.approx([1.2, -1.0, 0.01], rel=1e-9)
+
+
+def test_forward_difference_refuses_bad_input():
+    with pytest.raises(model.ModelError):
+        model.forward_difference([0.5012], 0.5, [0.0])
+    with pytest.raises(model.ModelError):
+        model.forward_difference([0.5012, 0.5], 0.5, [1e-3])
+    with pytest.raises(model.ModelError):
+        model.forward_difference([np.nan], 0.5, [1e-3])
+
+
 def test_yield_repeats_with_the_seed():
     reference = linear_reference(0.0, 0.5)
     source = model.MismatchSource("pair", "stage", 0.45e-3, 0.9, 1.0, 1.1)
