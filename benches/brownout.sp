@@ -38,13 +38,15 @@ cload VREF 0 1p
 .nodeset v(xreference.xbias.supply_low)=0.07 v(xreference.xbias.release)={vdd} v(xreference.xbias.bypass_gate)={vdd}
 + v(xreference.kick)={vdd} v(xreference.xbias.st)=0 v(xreference.xbias.bypass)=0
 
+* Steps of at most 0.5 us: with 1 us, the return from the 1.2 V dip at tt and 2.2 V once
+* stopped with timestep too small as the detector released
 .control
 save VREF VDD ramp xreference.kick xreference.xbias.bypass_gate xreference.xbias.supply_low xdetect.supply_low
 
 * Dip to 0.8 V at code 0, with the ramp that finds the falling trip
 alterparam dip_level=0.8
 reset
-tran 1u 250u
+tran 1u 250u 0 0.5u
 let half = v(xdetect.supply_low) - 0.5 * v(ramp)
 meas tran trip_time when half=0 rise=1
 meas tran trip_v find v(ramp) at=trip_time
@@ -58,17 +60,17 @@ wrdata brownout_code0_dip0.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xb
 
 alterparam dip_level=1.2
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code0_dip1.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 alterparam dip_level=1.6
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code0_dip2.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 alterparam dip_level=$missed_level
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code0_dip3.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 * The same dips at code 31
@@ -76,22 +78,22 @@ alterparam fuse_level=1
 
 alterparam dip_level=0.8
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code31_dip0.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 alterparam dip_level=1.2
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code31_dip1.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 alterparam dip_level=1.6
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code31_dip2.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 
 alterparam dip_level=$missed_level
 reset
-tran 1u 150u
+tran 1u 150u 0 0.5u
 wrdata brownout_code31_dip3.dat v(VREF) v(VDD) v(xreference.kick) v(xreference.xbias.bypass_gate) v(xreference.xbias.supply_low)
 .endc
 .end

@@ -16,7 +16,9 @@ xbias VDD 0 pbias pcas kick pbias_cmp pcas_cmp isq_bias
 
 .control
 save VDD xbias.supply_low
-tran 2u 2030u
+* Steps of at most 0.5 us: with 2 us, one mismatch sample stopped with timestep too small on md
+* just after the rising trip
+tran 2u 2030u 0 0.5u
 let half = v(xbias.supply_low) - 0.5 * v(VDD)
 let start_margin = -half[0]
 meas tran fall_time when half=0 rise=1

@@ -310,10 +310,13 @@ stages extracted (doc/notes on the supply events). No requirement was eased.
        precharged on the return. The peaks are now at most 106.2% and VREF is back within
        1% by 59.2 us after VDD returns (brownout bench, dips to 0.8, 1.2, 1.6 V and just
        above the falling trip, both supplies). A dip to 0.5 V, where the bias itself nearly
-       stops, is not caught: neither st nor the detector resets kick, and the start-up
-       bench's dip peaks at 119.0% at tt and 2.2 V and 116.7% at fast_hot (open).
+       stops, first went uncaught (119.0% at tt and 2.2 V, 116.7% at fast_hot). A deep-dip
+       reset powered from hold, the fall one-shot's node that keeps the pre-dip supply for a
+       few microseconds, now empties vn and lifts pbias_diode to vdd while vdd is below about
+       0.7 V, so the return runs the power-up sequence: the start-up bench's dip peaks at
+       100 to 108.7% (doc/notes on the supply events).
      - rows brownout_depth_peak and brownout_depth_recovery at every corner, 2.2 and 3.6 V,
-       codes 0 and 31 (met); brownout_peak, dip to 0.5 V (unmet, pending row)
+       codes 0 and 31; brownout_peak, dip to 0.5 V, at every corner, 2.2 and 3.6 V
    * - S3
      - At tt, VDD falling from 3.6 to 2.2 V in 1 us left pbias 12 mV off its diode; VREF fell
        by up to 3.6% and stayed outside 1% from 401.2 to 453.1 us. About 1.4% of pbias's

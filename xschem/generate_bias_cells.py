@@ -284,6 +284,18 @@ def isq_bias():
     sheet.mos("sg13_hv_nmos", 9500, 0, "MNRF", "2u", "1u", {"d": "release", "g": "fall", "s": "vss", "b": "vss"},
               "resets release on a fast fall: the bypass recloses and the filter starts again from pbias_diode")
 
+    # Deep-dip reset, powered from hold: below about a threshold of VDD the bias cannot reset itself
+    sheet.mos("sg13_hv_pmos", 9000, 200, "MPDP", "0.3u", "4u", {"d": "deep", "g": "vdd", "s": "hold", "b": "hold"},
+              "S 0.075, powered from hold: deep rises once vdd falls below about a threshold while hold still "
+              "holds the supply before the dip")
+    sheet.mos("sg13_hv_nmos", 9500, 200, "MNDP1", "1u", "1u", {"d": "deep", "g": "vdd", "s": "dd", "b": "vss"},
+              "stack of two, S 1 each: outpulls MPDP by about 40 times for any vdd in the range, even just after a fast fall")
+    sheet.mos("sg13_hv_nmos", 9500, 360, "MNDP2", "1u", "1u", {"d": "dd", "g": "vdd", "s": "vss", "b": "vss"}, "")
+    sheet.mos("sg13_hv_nmos", 10000, 200, "MNDV", "1u", "1u", {"d": "vn", "g": "deep", "s": "vss", "b": "vss"},
+              "empties vn in a deep dip, so st rises on the return and the start-up runs as at power-up")
+    sheet.mos("sg13_hv_nmos", 10500, 200, "MNDD", "1u", "1u", {"d": "vdd", "g": "deep", "s": "pbias_diode", "b": "vss"},
+              "lifts pbias_diode to vdd in a deep dip: CPD no longer holds the mirrors' drive through it")
+
     # Supply-low detector: a replica of the last stage's stack against half a unit
     unit_leg(sheet, 10000, -600, "V", "pbias_diode", "rc",
              notes=("one unit leg, as in a stage tail", "unit leg cascode"))
@@ -334,7 +346,7 @@ def isq_bias():
             ("pbias_cmp", "20f"), ("pcas_cmp", "20f"), ("mq", "2f"), ("dnq", "2f"), ("dnr", "2f"),
             ("pbias_diode", "10f"), ("release", "10f"), ("ml", "2f"), ("bypass", "5f"), ("bypass_gate", "10f"), ("mbl", "2f"),
             ("hold", "5f"), ("fall", "5f"), ("rc", "2f"), ("rn", "5f"), ("mv", "2f"), ("supply_low", "10f"),
-            ("supply_ok", "5f"), ("mw", "2f"), ("my", "2f"), ("hy", "2f")]
+            ("supply_ok", "5f"), ("mw", "2f"), ("my", "2f"), ("hy", "2f"), ("deep", "5f"), ("dd", "2f")]
     for i, (net, value) in enumerate(nets):
         sheet.wire_load(150 * i, 400, "CW%d" % (i + 1), net, value)
     sheet.text(0, 520, "CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with "

@@ -323,300 +323,337 @@ C {lab_pin.sym} 9480 0 0 0 {name=l200 lab=fall}
 C {lab_pin.sym} 9520 30 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 9520 0 0 1 {name=l202 lab=vss}
 T {resets release on a fast fall: the bypass recloses and the filter starts again from pbias_diode} 9560 -20 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 9000 200 0 0 {name=MPDP l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 9020 230 0 1 {name=l203 lab=deep}
+C {lab_pin.sym} 8980 200 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 9020 170 0 1 {name=l205 lab=hold}
+C {lab_pin.sym} 9020 200 0 1 {name=l206 lab=hold}
+T {S 0.075, powered from hold: deep rises once vdd falls below about a threshold while hold still holds the supply before the dip} 9060 180 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9500 200 0 0 {name=MNDP1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9520 170 0 1 {name=l207 lab=deep}
+C {lab_pin.sym} 9480 200 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 9520 230 0 1 {name=l209 lab=dd}
+C {lab_pin.sym} 9520 200 0 1 {name=l210 lab=vss}
+T {stack of two, S 1 each: outpulls MPDP by about 40 times for any vdd in the range, even just after a fast fall} 9560 180 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9500 360 0 0 {name=MNDP2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 9520 330 0 1 {name=l211 lab=dd}
+C {lab_pin.sym} 9480 360 0 0 {name=l212 lab=vdd}
+C {lab_pin.sym} 9520 390 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 9520 360 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 200 0 0 {name=MNDV l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 170 0 1 {name=l215 lab=vn}
+C {lab_pin.sym} 9980 200 0 0 {name=l216 lab=deep}
+C {lab_pin.sym} 10020 230 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 10020 200 0 1 {name=l218 lab=vss}
+T {empties vn in a deep dip, so st rises on the return and the start-up runs as at power-up} 10060 180 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10500 200 0 0 {name=MNDD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10520 170 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 10480 200 0 0 {name=l220 lab=deep}
+C {lab_pin.sym} 10520 230 0 1 {name=l221 lab=pbias_diode}
+C {lab_pin.sym} 10520 200 0 1 {name=l222 lab=vss}
+T {lifts pbias_diode to vdd in a deep dip: CPD no longer holds the mirrors' drive through it} 10560 180 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10000 -600 0 0 {name=MPVS l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 10020 -570 0 1 {name=l203 lab=mv}
-C {lab_pin.sym} 9980 -600 0 0 {name=l204 lab=pbias_diode}
-C {lab_pin.sym} 10020 -630 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 10020 -600 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 10020 -570 0 1 {name=l223 lab=mv}
+C {lab_pin.sym} 9980 -600 0 0 {name=l224 lab=pbias_diode}
+C {lab_pin.sym} 10020 -630 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 10020 -600 0 1 {name=l226 lab=vdd}
 T {one unit leg, as in a stage tail} 10060 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10000 -480 0 0 {name=MPVC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 10020 -450 0 1 {name=l207 lab=rc}
-C {lab_pin.sym} 9980 -480 0 0 {name=l208 lab=pcas}
-C {lab_pin.sym} 10020 -510 0 1 {name=l209 lab=mv}
-C {lab_pin.sym} 10020 -480 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 10020 -450 0 1 {name=l227 lab=rc}
+C {lab_pin.sym} 9980 -480 0 0 {name=l228 lab=pcas}
+C {lab_pin.sym} 10020 -510 0 1 {name=l229 lab=mv}
+C {lab_pin.sym} 10020 -480 0 1 {name=l230 lab=vdd}
 T {unit leg cascode} 10060 -500 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10000 -360 0 0 {name=MPVR l=13u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 10020 -330 0 1 {name=l211 lab=rn}
-C {lab_pin.sym} 9980 -360 0 0 {name=l212 lab=rn}
-C {lab_pin.sym} 10020 -390 0 1 {name=l213 lab=rc}
-C {lab_pin.sym} 10020 -360 0 1 {name=l214 lab=rc}
+C {lab_pin.sym} 10020 -330 0 1 {name=l231 lab=rn}
+C {lab_pin.sym} 9980 -360 0 0 {name=l232 lab=rn}
+C {lab_pin.sym} 10020 -390 0 1 {name=l233 lab=rc}
+C {lab_pin.sym} 10020 -360 0 1 {name=l234 lab=rc}
 T {M12 at its current density, in its own well as in the pairs} 10060 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10000 -200 0 0 {name=MNVR l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 10020 -230 0 1 {name=l215 lab=rn}
-C {lab_pin.sym} 9980 -200 0 0 {name=l216 lab=rn}
-C {lab_pin.sym} 10020 -170 0 1 {name=l217 lab=vss}
-C {lab_pin.sym} 10020 -200 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 10020 -230 0 1 {name=l235 lab=rn}
+C {lab_pin.sym} 9980 -200 0 0 {name=l236 lab=rn}
+C {lab_pin.sym} 10020 -170 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 10020 -200 0 1 {name=l238 lab=vss}
 T {near its zero-TC current density: stands in for VREF under M12 and spreads little over the corners} 10060 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 10500 -200 0 0 {name=MNVM l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 10520 -230 0 1 {name=l219 lab=supply_low}
-C {lab_pin.sym} 10480 -200 0 0 {name=l220 lab=rn}
-C {lab_pin.sym} 10520 -170 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 10520 -200 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 10520 -230 0 1 {name=l239 lab=supply_low}
+C {lab_pin.sym} 10480 -200 0 0 {name=l240 lab=rn}
+C {lab_pin.sym} 10520 -170 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 10520 -200 0 1 {name=l242 lab=vss}
 T {copies the replica current onto supply_low} 10560 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10500 -600 0 0 {name=MPWS l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 10520 -570 0 1 {name=l223 lab=mw}
-C {lab_pin.sym} 10480 -600 0 0 {name=l224 lab=pbias_diode}
-C {lab_pin.sym} 10520 -630 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 10520 -600 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 10520 -570 0 1 {name=l243 lab=mw}
+C {lab_pin.sym} 10480 -600 0 0 {name=l244 lab=pbias_diode}
+C {lab_pin.sym} 10520 -630 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 10520 -600 0 1 {name=l246 lab=vdd}
 T {half unit leg: supply_low rises once the replica carries less than half its current} 10560 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10500 -480 0 0 {name=MPWC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 10520 -450 0 1 {name=l227 lab=supply_low}
-C {lab_pin.sym} 10480 -480 0 0 {name=l228 lab=pcas}
-C {lab_pin.sym} 10520 -510 0 1 {name=l229 lab=mw}
-C {lab_pin.sym} 10520 -480 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 10520 -450 0 1 {name=l247 lab=supply_low}
+C {lab_pin.sym} 10480 -480 0 0 {name=l248 lab=pcas}
+C {lab_pin.sym} 10520 -510 0 1 {name=l249 lab=mw}
+C {lab_pin.sym} 10520 -480 0 1 {name=l250 lab=vdd}
 T {unit leg cascode} 10560 -500 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 11000 -600 0 0 {name=MPYS l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11020 -570 0 1 {name=l231 lab=my}
-C {lab_pin.sym} 10980 -600 0 0 {name=l232 lab=pbias_diode}
-C {lab_pin.sym} 11020 -630 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 11020 -600 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 11020 -570 0 1 {name=l251 lab=my}
+C {lab_pin.sym} 10980 -600 0 0 {name=l252 lab=pbias_diode}
+C {lab_pin.sym} 11020 -630 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 11020 -600 0 1 {name=l254 lab=vdd}
 T {eighth of a unit: hysteresis, the replica must carry five eighths to release} 11060 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 11000 -480 0 0 {name=MPYC l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11020 -450 0 1 {name=l235 lab=hy}
-C {lab_pin.sym} 10980 -480 0 0 {name=l236 lab=pcas}
-C {lab_pin.sym} 11020 -510 0 1 {name=l237 lab=my}
-C {lab_pin.sym} 11020 -480 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 11020 -450 0 1 {name=l255 lab=hy}
+C {lab_pin.sym} 10980 -480 0 0 {name=l256 lab=pcas}
+C {lab_pin.sym} 11020 -510 0 1 {name=l257 lab=my}
+C {lab_pin.sym} 11020 -480 0 1 {name=l258 lab=vdd}
 T {unit leg cascode} 11060 -500 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 11000 -240 0 0 {name=MPYW l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11020 -210 0 1 {name=l239 lab=supply_low}
-C {lab_pin.sym} 10980 -240 0 0 {name=l240 lab=supply_ok}
-C {lab_pin.sym} 11020 -270 0 1 {name=l241 lab=hy}
-C {lab_pin.sym} 11020 -240 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 11020 -210 0 1 {name=l259 lab=supply_low}
+C {lab_pin.sym} 10980 -240 0 0 {name=l260 lab=supply_ok}
+C {lab_pin.sym} 11020 -270 0 1 {name=l261 lab=hy}
+C {lab_pin.sym} 11020 -240 0 1 {name=l262 lab=vdd}
 T {steers the eighth into supply_low while it is high} 11060 -260 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 11250 -240 0 0 {name=MPYX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11270 -210 0 1 {name=l243 lab=vss}
-C {lab_pin.sym} 11230 -240 0 0 {name=l244 lab=supply_low}
-C {lab_pin.sym} 11270 -270 0 1 {name=l245 lab=hy}
-C {lab_pin.sym} 11270 -240 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 11270 -210 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 11230 -240 0 0 {name=l264 lab=supply_low}
+C {lab_pin.sym} 11270 -270 0 1 {name=l265 lab=hy}
+C {lab_pin.sym} 11270 -240 0 1 {name=l266 lab=vdd}
 T {and into vss otherwise: hy never floats, which stopped ngspice with timestep too small at the switch-over} 11310 -260 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 11500 -600 0 0 {name=MPI l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 11520 -570 0 1 {name=l247 lab=supply_ok}
-C {lab_pin.sym} 11480 -600 0 0 {name=l248 lab=supply_low}
-C {lab_pin.sym} 11520 -630 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 11520 -600 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 11520 -570 0 1 {name=l267 lab=supply_ok}
+C {lab_pin.sym} 11480 -600 0 0 {name=l268 lab=supply_low}
+C {lab_pin.sym} 11520 -630 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 11520 -600 0 1 {name=l270 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 11500 -200 0 0 {name=MNI l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 11520 -230 0 1 {name=l251 lab=supply_ok}
-C {lab_pin.sym} 11480 -200 0 0 {name=l252 lab=supply_low}
-C {lab_pin.sym} 11520 -170 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 11520 -200 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 11520 -230 0 1 {name=l271 lab=supply_ok}
+C {lab_pin.sym} 11480 -200 0 0 {name=l272 lab=supply_low}
+C {lab_pin.sym} 11520 -170 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 11520 -200 0 1 {name=l274 lab=vss}
 T {inverter: supply_ok drives the hysteresis switch} 11560 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 11500 200 0 0 {name=CLOW model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 11500 170 0 0 {name=l255 lab=supply_low}
-C {lab_pin.sym} 11500 230 0 0 {name=l256 lab=vss}
+C {lab_pin.sym} 11500 170 0 0 {name=l275 lab=supply_low}
+C {lab_pin.sym} 11500 230 0 0 {name=l276 lab=vss}
 T {about 0.1 pF: slows the switch-over to about 1 V/us; at 10 fF ngspice stopped there with timestep too small} 11530 180 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 12000 0 0 0 {name=MNKL l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 12020 -30 0 1 {name=l257 lab=kick}
-C {lab_pin.sym} 11980 0 0 0 {name=l258 lab=supply_low}
-C {lab_pin.sym} 12020 30 0 1 {name=l259 lab=vss}
-C {lab_pin.sym} 12020 0 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 12020 -30 0 1 {name=l277 lab=kick}
+C {lab_pin.sym} 11980 0 0 0 {name=l278 lab=supply_low}
+C {lab_pin.sym} 12020 30 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 12020 0 0 1 {name=l280 lab=vss}
 T {resets kick within a few us while the supply is below the stages' headroom} 12060 -20 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 12500 0 0 0 {name=MNRLL l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 12520 -30 0 1 {name=l261 lab=release}
-C {lab_pin.sym} 12480 0 0 0 {name=l262 lab=supply_low}
-C {lab_pin.sym} 12520 30 0 1 {name=l263 lab=vss}
-C {lab_pin.sym} 12520 0 0 1 {name=l264 lab=vss}
+C {lab_pin.sym} 12520 -30 0 1 {name=l281 lab=release}
+C {lab_pin.sym} 12480 0 0 0 {name=l282 lab=supply_low}
+C {lab_pin.sym} 12520 30 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 12520 0 0 1 {name=l284 lab=vss}
 T {resets release, so the bypass holds pbias on pbias_diode through the dip} 12560 -20 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -600 0 0 {name=MPQS l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -570 0 1 {name=l265 lab=mq}
-C {lab_pin.sym} 4480 -600 0 0 {name=l266 lab=pbias_cmp}
-C {lab_pin.sym} 4520 -630 0 1 {name=l267 lab=vdd}
-C {lab_pin.sym} 4520 -600 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 4520 -570 0 1 {name=l285 lab=mq}
+C {lab_pin.sym} 4480 -600 0 0 {name=l286 lab=pbias_cmp}
+C {lab_pin.sym} 4520 -630 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 4520 -600 0 1 {name=l288 lab=vdd}
 T {2 unit legs: the comparator's own pbias diode, so its power-down switches load only this line} 4560 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -480 0 0 {name=MPQC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4520 -450 0 1 {name=l269 lab=pbias_cmp}
-C {lab_pin.sym} 4480 -480 0 0 {name=l270 lab=pcas}
-C {lab_pin.sym} 4520 -510 0 1 {name=l271 lab=mq}
-C {lab_pin.sym} 4520 -480 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 4520 -450 0 1 {name=l289 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -480 0 0 {name=l290 lab=pcas}
+C {lab_pin.sym} 4520 -510 0 1 {name=l291 lab=mq}
+C {lab_pin.sym} 4520 -480 0 1 {name=l292 lab=vdd}
 T {unit leg cascode} 4560 -500 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -200 0 0 {name=MNQ l=4u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -230 0 1 {name=l273 lab=dnq}
-C {lab_pin.sym} 4480 -200 0 0 {name=l274 lab=vn}
-C {lab_pin.sym} 4520 -170 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 4520 -200 0 1 {name=l276 lab=vss}
+C {lab_pin.sym} 4520 -230 0 1 {name=l293 lab=dnq}
+C {lab_pin.sym} 4480 -200 0 0 {name=l294 lab=vn}
+C {lab_pin.sym} 4520 -170 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 4520 -200 0 1 {name=l296 lab=vss}
 T {half of MN4: sinks 2 units from the comparator diode} 4560 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -360 0 0 {name=MNQC l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 -390 0 1 {name=l277 lab=pbias_cmp}
-C {lab_pin.sym} 4480 -360 0 0 {name=l278 lab=vcb}
-C {lab_pin.sym} 4520 -330 0 1 {name=l279 lab=dnq}
-C {lab_pin.sym} 4520 -360 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 4520 -390 0 1 {name=l297 lab=pbias_cmp}
+C {lab_pin.sym} 4480 -360 0 0 {name=l298 lab=vcb}
+C {lab_pin.sym} 4520 -330 0 1 {name=l299 lab=dnq}
+C {lab_pin.sym} 4520 -360 0 1 {name=l300 lab=vss}
 T {cascode at the density of MNOC} 4560 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5000 -600 0 0 {name=MPR l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 -570 0 1 {name=l281 lab=pcas_cmp}
-C {lab_pin.sym} 4980 -600 0 0 {name=l282 lab=pcas_cmp}
-C {lab_pin.sym} 5020 -630 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} 5020 -600 0 1 {name=l284 lab=vdd}
+C {lab_pin.sym} 5020 -570 0 1 {name=l301 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -600 0 0 {name=l302 lab=pcas_cmp}
+C {lab_pin.sym} 5020 -630 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 5020 -600 0 1 {name=l304 lab=vdd}
 T {same as MPP: the comparator's own cascode bias} 5060 -620 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -200 0 0 {name=MNR l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -230 0 1 {name=l285 lab=dnr}
-C {lab_pin.sym} 4980 -200 0 0 {name=l286 lab=vn}
-C {lab_pin.sym} 5020 -170 0 1 {name=l287 lab=vss}
-C {lab_pin.sym} 5020 -200 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 5020 -230 0 1 {name=l305 lab=dnr}
+C {lab_pin.sym} 4980 -200 0 0 {name=l306 lab=vn}
+C {lab_pin.sym} 5020 -170 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 5020 -200 0 1 {name=l308 lab=vss}
 T {same as MNC} 5060 -220 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5000 -360 0 0 {name=MNRC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 -390 0 1 {name=l289 lab=pcas_cmp}
-C {lab_pin.sym} 4980 -360 0 0 {name=l290 lab=vcb}
-C {lab_pin.sym} 5020 -330 0 1 {name=l291 lab=dnr}
-C {lab_pin.sym} 5020 -360 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 5020 -390 0 1 {name=l309 lab=pcas_cmp}
+C {lab_pin.sym} 4980 -360 0 0 {name=l310 lab=vcb}
+C {lab_pin.sym} 5020 -330 0 1 {name=l311 lab=dnr}
+C {lab_pin.sym} 5020 -360 0 1 {name=l312 lab=vss}
 T {same as MNCC} 5060 -380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l293 lab=pbias}
-C {lab_pin.sym} 0 430 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} 0 370 0 0 {name=l313 lab=pbias}
+C {lab_pin.sym} 0 430 0 0 {name=l314 lab=vss}
 T {estimated wire load} 30 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 150 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 370 0 0 {name=l295 lab=pcas}
-C {lab_pin.sym} 150 430 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} 150 370 0 0 {name=l315 lab=pcas}
+C {lab_pin.sym} 150 430 0 0 {name=l316 lab=vss}
 T {estimated wire load} 180 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l297 lab=pcore}
-C {lab_pin.sym} 300 430 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 300 370 0 0 {name=l317 lab=pcore}
+C {lab_pin.sym} 300 430 0 0 {name=l318 lab=vss}
 T {estimated wire load} 330 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 450 400 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 370 0 0 {name=l299 lab=vg}
-C {lab_pin.sym} 450 430 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 450 370 0 0 {name=l319 lab=vg}
+C {lab_pin.sym} 450 430 0 0 {name=l320 lab=vss}
 T {estimated wire load} 480 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l301 lab=vx}
-C {lab_pin.sym} 600 430 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 600 370 0 0 {name=l321 lab=vx}
+C {lab_pin.sym} 600 430 0 0 {name=l322 lab=vss}
 T {estimated wire load} 630 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 750 400 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 370 0 0 {name=l303 lab=vn}
-C {lab_pin.sym} 750 430 0 0 {name=l304 lab=vss}
+C {lab_pin.sym} 750 370 0 0 {name=l323 lab=vn}
+C {lab_pin.sym} 750 430 0 0 {name=l324 lab=vss}
 T {estimated wire load} 780 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 370 0 0 {name=l305 lab=st}
-C {lab_pin.sym} 900 430 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 900 370 0 0 {name=l325 lab=st}
+C {lab_pin.sym} 900 430 0 0 {name=l326 lab=vss}
 T {estimated wire load} 930 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1050 400 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1050 370 0 0 {name=l307 lab=md}
-C {lab_pin.sym} 1050 430 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 1050 370 0 0 {name=l327 lab=md}
+C {lab_pin.sym} 1050 430 0 0 {name=l328 lab=vss}
 T {estimated wire load} 1080 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l309 lab=ma}
-C {lab_pin.sym} 1200 430 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 1200 370 0 0 {name=l329 lab=ma}
+C {lab_pin.sym} 1200 430 0 0 {name=l330 lab=vss}
 T {estimated wire load} 1230 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 400 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1350 370 0 0 {name=l311 lab=mb}
-C {lab_pin.sym} 1350 430 0 0 {name=l312 lab=vss}
+C {lab_pin.sym} 1350 370 0 0 {name=l331 lab=mb}
+C {lab_pin.sym} 1350 430 0 0 {name=l332 lab=vss}
 T {estimated wire load} 1380 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 0 {name=l313 lab=mo}
-C {lab_pin.sym} 1500 430 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 1500 370 0 0 {name=l333 lab=mo}
+C {lab_pin.sym} 1500 430 0 0 {name=l334 lab=vss}
 T {estimated wire load} 1530 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 400 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1650 370 0 0 {name=l315 lab=vcb}
-C {lab_pin.sym} 1650 430 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 1650 370 0 0 {name=l335 lab=vcb}
+C {lab_pin.sym} 1650 430 0 0 {name=l336 lab=vss}
 T {estimated wire load} 1680 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 0 {name=l317 lab=vc1}
-C {lab_pin.sym} 1800 430 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 1800 370 0 0 {name=l337 lab=vc1}
+C {lab_pin.sym} 1800 430 0 0 {name=l338 lab=vss}
 T {estimated wire load} 1830 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1950 400 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1950 370 0 0 {name=l319 lab=me}
-C {lab_pin.sym} 1950 430 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 1950 370 0 0 {name=l339 lab=me}
+C {lab_pin.sym} 1950 430 0 0 {name=l340 lab=vss}
 T {estimated wire load} 1980 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 400 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 0 {name=l321 lab=dn5}
-C {lab_pin.sym} 2100 430 0 0 {name=l322 lab=vss}
+C {lab_pin.sym} 2100 370 0 0 {name=l341 lab=dn5}
+C {lab_pin.sym} 2100 430 0 0 {name=l342 lab=vss}
 T {estimated wire load} 2130 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2250 400 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2250 370 0 0 {name=l323 lab=dno}
-C {lab_pin.sym} 2250 430 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 2250 370 0 0 {name=l343 lab=dno}
+C {lab_pin.sym} 2250 430 0 0 {name=l344 lab=vss}
 T {estimated wire load} 2280 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 370 0 0 {name=l325 lab=dnc}
-C {lab_pin.sym} 2400 430 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 2400 370 0 0 {name=l345 lab=dnc}
+C {lab_pin.sym} 2400 430 0 0 {name=l346 lab=vss}
 T {estimated wire load} 2430 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2550 400 0 0 {name=CW18 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2550 370 0 0 {name=l327 lab=kick}
-C {lab_pin.sym} 2550 430 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 2550 370 0 0 {name=l347 lab=kick}
+C {lab_pin.sym} 2550 430 0 0 {name=l348 lab=vss}
 T {estimated wire load} 2580 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 400 0 0 {name=CW19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 370 0 0 {name=l329 lab=mk}
-C {lab_pin.sym} 2700 430 0 0 {name=l330 lab=vss}
+C {lab_pin.sym} 2700 370 0 0 {name=l349 lab=mk}
+C {lab_pin.sym} 2700 430 0 0 {name=l350 lab=vss}
 T {estimated wire load} 2730 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2850 400 0 0 {name=CW20 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2850 370 0 0 {name=l331 lab=pbias_cmp}
-C {lab_pin.sym} 2850 430 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 2850 370 0 0 {name=l351 lab=pbias_cmp}
+C {lab_pin.sym} 2850 430 0 0 {name=l352 lab=vss}
 T {estimated wire load} 2880 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3000 400 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3000 370 0 0 {name=l333 lab=pcas_cmp}
-C {lab_pin.sym} 3000 430 0 0 {name=l334 lab=vss}
+C {lab_pin.sym} 3000 370 0 0 {name=l353 lab=pcas_cmp}
+C {lab_pin.sym} 3000 430 0 0 {name=l354 lab=vss}
 T {estimated wire load} 3030 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3150 400 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3150 370 0 0 {name=l335 lab=mq}
-C {lab_pin.sym} 3150 430 0 0 {name=l336 lab=vss}
+C {lab_pin.sym} 3150 370 0 0 {name=l355 lab=mq}
+C {lab_pin.sym} 3150 430 0 0 {name=l356 lab=vss}
 T {estimated wire load} 3180 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3300 400 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3300 370 0 0 {name=l337 lab=dnq}
-C {lab_pin.sym} 3300 430 0 0 {name=l338 lab=vss}
+C {lab_pin.sym} 3300 370 0 0 {name=l357 lab=dnq}
+C {lab_pin.sym} 3300 430 0 0 {name=l358 lab=vss}
 T {estimated wire load} 3330 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3450 400 0 0 {name=CW24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3450 370 0 0 {name=l339 lab=dnr}
-C {lab_pin.sym} 3450 430 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 3450 370 0 0 {name=l359 lab=dnr}
+C {lab_pin.sym} 3450 430 0 0 {name=l360 lab=vss}
 T {estimated wire load} 3480 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3600 400 0 0 {name=CW25 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3600 370 0 0 {name=l341 lab=pbias_diode}
-C {lab_pin.sym} 3600 430 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 3600 370 0 0 {name=l361 lab=pbias_diode}
+C {lab_pin.sym} 3600 430 0 0 {name=l362 lab=vss}
 T {estimated wire load} 3630 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3750 400 0 0 {name=CW26 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3750 370 0 0 {name=l343 lab=release}
-C {lab_pin.sym} 3750 430 0 0 {name=l344 lab=vss}
+C {lab_pin.sym} 3750 370 0 0 {name=l363 lab=release}
+C {lab_pin.sym} 3750 430 0 0 {name=l364 lab=vss}
 T {estimated wire load} 3780 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 3900 400 0 0 {name=CW27 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3900 370 0 0 {name=l345 lab=ml}
-C {lab_pin.sym} 3900 430 0 0 {name=l346 lab=vss}
+C {lab_pin.sym} 3900 370 0 0 {name=l365 lab=ml}
+C {lab_pin.sym} 3900 430 0 0 {name=l366 lab=vss}
 T {estimated wire load} 3930 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4050 400 0 0 {name=CW28 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4050 370 0 0 {name=l347 lab=bypass}
-C {lab_pin.sym} 4050 430 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 4050 370 0 0 {name=l367 lab=bypass}
+C {lab_pin.sym} 4050 430 0 0 {name=l368 lab=vss}
 T {estimated wire load} 4080 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4200 400 0 0 {name=CW29 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 370 0 0 {name=l349 lab=bypass_gate}
-C {lab_pin.sym} 4200 430 0 0 {name=l350 lab=vss}
+C {lab_pin.sym} 4200 370 0 0 {name=l369 lab=bypass_gate}
+C {lab_pin.sym} 4200 430 0 0 {name=l370 lab=vss}
 T {estimated wire load} 4230 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4350 400 0 0 {name=CW30 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4350 370 0 0 {name=l351 lab=mbl}
-C {lab_pin.sym} 4350 430 0 0 {name=l352 lab=vss}
+C {lab_pin.sym} 4350 370 0 0 {name=l371 lab=mbl}
+C {lab_pin.sym} 4350 430 0 0 {name=l372 lab=vss}
 T {estimated wire load} 4380 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4500 400 0 0 {name=CW31 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4500 370 0 0 {name=l353 lab=hold}
-C {lab_pin.sym} 4500 430 0 0 {name=l354 lab=vss}
+C {lab_pin.sym} 4500 370 0 0 {name=l373 lab=hold}
+C {lab_pin.sym} 4500 430 0 0 {name=l374 lab=vss}
 T {estimated wire load} 4530 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4650 400 0 0 {name=CW32 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4650 370 0 0 {name=l355 lab=fall}
-C {lab_pin.sym} 4650 430 0 0 {name=l356 lab=vss}
+C {lab_pin.sym} 4650 370 0 0 {name=l375 lab=fall}
+C {lab_pin.sym} 4650 430 0 0 {name=l376 lab=vss}
 T {estimated wire load} 4680 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4800 400 0 0 {name=CW33 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4800 370 0 0 {name=l357 lab=rc}
-C {lab_pin.sym} 4800 430 0 0 {name=l358 lab=vss}
+C {lab_pin.sym} 4800 370 0 0 {name=l377 lab=rc}
+C {lab_pin.sym} 4800 430 0 0 {name=l378 lab=vss}
 T {estimated wire load} 4830 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 4950 400 0 0 {name=CW34 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4950 370 0 0 {name=l359 lab=rn}
-C {lab_pin.sym} 4950 430 0 0 {name=l360 lab=vss}
+C {lab_pin.sym} 4950 370 0 0 {name=l379 lab=rn}
+C {lab_pin.sym} 4950 430 0 0 {name=l380 lab=vss}
 T {estimated wire load} 4980 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5100 400 0 0 {name=CW35 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5100 370 0 0 {name=l361 lab=mv}
-C {lab_pin.sym} 5100 430 0 0 {name=l362 lab=vss}
+C {lab_pin.sym} 5100 370 0 0 {name=l381 lab=mv}
+C {lab_pin.sym} 5100 430 0 0 {name=l382 lab=vss}
 T {estimated wire load} 5130 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5250 400 0 0 {name=CW36 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5250 370 0 0 {name=l363 lab=supply_low}
-C {lab_pin.sym} 5250 430 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 5250 370 0 0 {name=l383 lab=supply_low}
+C {lab_pin.sym} 5250 430 0 0 {name=l384 lab=vss}
 T {estimated wire load} 5280 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5400 400 0 0 {name=CW37 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5400 370 0 0 {name=l365 lab=supply_ok}
-C {lab_pin.sym} 5400 430 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 5400 370 0 0 {name=l385 lab=supply_ok}
+C {lab_pin.sym} 5400 430 0 0 {name=l386 lab=vss}
 T {estimated wire load} 5430 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5550 400 0 0 {name=CW38 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5550 370 0 0 {name=l367 lab=mw}
-C {lab_pin.sym} 5550 430 0 0 {name=l368 lab=vss}
+C {lab_pin.sym} 5550 370 0 0 {name=l387 lab=mw}
+C {lab_pin.sym} 5550 430 0 0 {name=l388 lab=vss}
 T {estimated wire load} 5580 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5700 400 0 0 {name=CW39 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5700 370 0 0 {name=l369 lab=my}
-C {lab_pin.sym} 5700 430 0 0 {name=l370 lab=vss}
+C {lab_pin.sym} 5700 370 0 0 {name=l389 lab=my}
+C {lab_pin.sym} 5700 430 0 0 {name=l390 lab=vss}
 T {estimated wire load} 5730 380 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 5850 400 0 0 {name=CW40 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5850 370 0 0 {name=l371 lab=hy}
-C {lab_pin.sym} 5850 430 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 5850 370 0 0 {name=l391 lab=hy}
+C {lab_pin.sym} 5850 430 0 0 {name=l392 lab=vss}
 T {estimated wire load} 5880 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 6000 400 0 0 {name=CW41 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 6000 370 0 0 {name=l393 lab=deep}
+C {lab_pin.sym} 6000 430 0 0 {name=l394 lab=vss}
+T {estimated wire load} 6030 380 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 6150 400 0 0 {name=CW42 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 6150 370 0 0 {name=l395 lab=dd}
+C {lab_pin.sym} 6150 430 0 0 {name=l396 lab=vss}
+T {estimated wire load} 6180 380 0 0 0.20 0.20 {}
 T {CW8 on md is taken at the top of its routing estimate: at 2 fF, ngspice stopped with timestep too small on md during the 1 ms ramp at slow_cold} 0 520 0 0 0.20 0.20 {}
 T {Generated by xschem/generate_bias_cells.py} -400 -520 0 0 0.30 0.30 {}

@@ -34,11 +34,19 @@ Every figure below is from the schematics of isq_bias, ctat_junction, vdiv and t
 | 11 | resets of 2u/1u | 119.02% at tt and 2.2 V, unchanged (startup bench) | dropped |
 | 12 | a stack of three 0.3u/200u PMOS from vdd on supply_low, as on st | 104.4% after the 0.5 V dip at tt (hand deck), but the stack outpulled the replica at 3.6 V: the filter bypass never opened at tt and slow_cold, 3.6 V (startup bench) | dropped |
 | 13 | a stack of eight, with resets of 2u/1u and then of 0.5u/4u | the detector bench stopped with timestep too small at the switch-over, at slow_cold and in 12 of 20 mismatch samples at tt | dropped |
+| 14 | a deep-dip reset powered from hold: an inverter (MPDP 0.3u/4u from hold, two 1u/1u NMOS to vss, gates on vdd) raises deep while vdd is below about a threshold and hold still keeps the pre-dip supply; deep empties vn (MNDV) and lifts pbias_diode to vdd (MNDD) | start-up bench's dip to 0.5 V: 103.33% at tt and 2.2 V, 106.37% at fast_hot and 2.2 V, 105.25% at fast_hot and 3.6 V, 108.68% at tt and 3.6 V (code 31), 100% at slow_cold; every event row met at the three corners (line_events, brownout, detector, start-up benches) | kept |
+| 15 | the same with no wire load on deep and dd | the brown-out run at tt and 2.2 V stopped with timestep too small on the return from the 1.2 V dip, and the detector run at fast_hot just after its rising trip, although deep stayed at 0 V throughout (hand deck); with 5 fF on deep and 2 fF on dd both ran | wire loads kept, see below |
 
 The plain operating point at slow_cold fails Newton with the detector in place and falls back to the transient one, which stopped at 500 us, before the filter bypass opens at 3.6 V (604.5 us there). The event benches then found the bypass closed at time zero and refused to run. The transient fallback now runs for 1 ms, in the configuration and in the command benches alike, and the event benches set nodesets on supply_low, release, the bypass lines, kick and st at their settled levels. The longer fallback doubles the cost of every fallback: the CI run at commit 0ced595 took 307 CPU-minutes, with 119 fallbacks in the search, drift, model, stability and trim benches. The same nodesets in every deck of the whole reference, with the fallback back at 500 us, were tried once in CI and dropped: the model bench at slow_cold ran past its 20 minutes, and the brown-out run at fast_hot and 2.2 V stopped with timestep too small at the first dip.
 
 The divider's own start-up (design review Z2) was tried on the way and is in the note on the divider's start-up attempts.
 
-## Open: the dip to 0.5 V at tt
+## The dip to 0.5 V
 
-The start-up bench's dip to 0.5 V, at 800 us and after the bypass has opened, peaks at 119.02% of final at tt and 2.2 V, 116.66% at fast_hot and 2.2 V and 114.62% at fast_hot and 3.6 V (code 0, CI run at commit 0ced595). At 0.5 V the bias core nearly stops but st stays below 0.45 V, so neither st nor the detector resets kick, whose capacitor now follows VDD. The core then restarts over some 70 us with the mirrors not precharged. The dips of the brownout bench to 0.8 V and above meet their rows, and the 0.5 V dip meets its row at slow_cold and at tt and 3.6 V (102.07 to 104.92%). A reset that acts while the bias itself is weak needs a current that does not come from the bias, and the three tries above either outpulled the detector at 3.6 V or stopped the simulator at the switch-over. The row stays on the pending list.
+The start-up bench's dip to 0.5 V, at 800 us and after the bypass has opened, peaked at 119.02% of final at tt and 2.2 V, 116.66% at fast_hot and 2.2 V and 114.62% at fast_hot and 3.6 V (code 0, CI run at commit 0ced595). At 0.5 V the bias core nearly stopped but vn kept its charge, so MNK held st low, neither st nor the detector reset kick, and CPD held the mirrors' drive on pbias_diode through the dip. The core restarted with its old drive while the stage mirrors were discharged.
+
+The reset that now acts there takes its supply from hold, the node of the fall one-shot, which keeps the supply from before the dip for a few microseconds (15 Mohm and 0.5 pF). An inverter powered from hold compares vdd against an NMOS threshold: while vdd is in the range its two NMOS outpull MPDP some 40 times, even just after a fall from 3.6 to 2.2 V, and deep stays at 0 V; once vdd falls below about 0.7 V, deep follows hold. deep empties vn, so MNK lets st rise on the return and the start-up runs as at power-up, with kick held low and the stages precharged, and it lifts pbias_diode to vdd, so CPD no longer holds the mirrors' drive. At power-up hold trails vdd, so MPDP stays off, and on slow falls hold follows vdd, so nothing fires. The dips to 0.8 V and above do not reach the threshold and are handled, as before, by the detector.
+
+After the change the dip peaks at 103.33% at tt and 2.2 V, 106.37% at fast_hot and 2.2 V, 105.25% at fast_hot and 3.6 V and 108.68% at tt and 3.6 V (code 31), and at 100% at slow_cold, where the return is slower than the precharge (hand runs on the schematics, start-up bench at each corner and supply). At tt and 3.6 V the dip's peak stays above the power-up peak (102.5%): the core restarts at about 1.5 V on the return, st falls early and kick rides up the rest of the return on CKICK, so the precharge is shorter than at power-up.
+
+The brown-out and detector benches are numerically fragile at the detector's switch-over: adding the five devices, with deep at 0 V throughout, was enough to stop one brown-out run and one detector run with timestep too small there, and one of twenty detector mismatch samples at md. Wire loads on deep (5 fF) and dd (2 fF) and a largest step of 0.5 us in both benches let every run finish.
