@@ -17,8 +17,6 @@ DIP_START_US = 5.0
 RECORD_END_US = 150.0
 RANGE_LOW = 2.2
 BAND = 0.01
-FINAL_WINDOW = 0.10
-SETTLED_LEVEL = 0.9
 
 workdir = Path(os.environ["SIGNOFF_DIR"])
 supply = float(os.environ["SIGNOFF_VDD"])
@@ -31,12 +29,7 @@ for code in (0, 31):
 
         # Refuse a start that is not the settled state
         final = float(vref[0])
-        if abs(final - target) > FINAL_WINDOW * target:
-            raise measure.MeasurementError(f"code {code}, dip {name}: VREF {final:.4f} V at time zero is not near the target")
-        if kick[0] < SETTLED_LEVEL * supply or bypass_gate[0] < SETTLED_LEVEL * supply:
-            raise measure.MeasurementError(f"code {code}, dip {name}: kick or the bypass gate is low at time zero")
-        if supply_low[0] > (1 - SETTLED_LEVEL) * supply:
-            raise measure.MeasurementError(f"code {code}, dip {name}: the supply-low detector is set at time zero")
+        measure.settled_start(final, target, kick[0], bypass_gate[0], supply_low[0], supply)
 
         # Judge the peak over the whole record, and the recovery from VDD's return to the range
         back = measure.first_crossing(time, vdd, RANGE_LOW - 1e-3, after=DIP_START_US * 1e-6 + 2e-6)

@@ -23,8 +23,6 @@ DROOP = ("droop", 360.0, 366.0, 3.3)
 END_US = 440.0
 START_SUPPLY = float(os.environ["SIGNOFF_VDD"])
 BAND = 0.01
-FINAL_WINDOW = 0.10
-SETTLED_LEVEL = 0.9
 DC_AGREEMENT = 0.001
 
 workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -43,14 +41,9 @@ for code in (0, 31):
 
     # Refuse a start that is not the settled state
     start_final = final_at(START_SUPPLY)
-    if abs(start_final - target) > FINAL_WINDOW * target:
-        raise measure.MeasurementError(f"code {code}: operating point {start_final:.4f} V is not near the target")
+    measure.settled_start(start_final, target, kick[0], bypass_gate[0], supply_low[0], START_SUPPLY)
     if abs(vref[0] - start_final) > DC_AGREEMENT * start_final:
         raise measure.MeasurementError(f"code {code}: transient starts at {vref[0]:.5f} V, the sweep at {start_final:.5f} V")
-    if kick[0] < SETTLED_LEVEL * START_SUPPLY or bypass_gate[0] < SETTLED_LEVEL * START_SUPPLY:
-        raise measure.MeasurementError(f"code {code}: kick or the bypass gate is low at time zero")
-    if supply_low[0] > (1 - SETTLED_LEVEL) * START_SUPPLY:
-        raise measure.MeasurementError(f"code {code}: the supply-low detector is set at time zero")
     print(f"vref_op_code{code}_mv = {start_final * 1e3:.3f}")
 
     # Judge each step until the next edge

@@ -24,7 +24,7 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     workdir.mkdir(parents=True, exist_ok=True)
     for bench, names in BENCHES.items():
-        run(["iverilog", "-g2012", "-o", bench, RTL, ROOT / "tb" / f"{bench}.sv"], workdir)
+        run(["iverilog", "-g2012", "-I", ROOT / "tb", "-o", bench, RTL, ROOT / "tb" / f"{bench}.sv"], workdir)
         log = run(["vvp", "-n", bench], workdir)
         (workdir / f"{bench}.log").write_text(log)
         for name in names:

@@ -63,6 +63,8 @@ MOS_TERMS = ("delvto", "factuo", "dw", "dl")
 
 # Steps of the altered parameters: delvto in V, factuo and the HBT area as factors.
 STEPS = {"delvto": 1e-3, "factuo": 1e-2, "area": 1e-2}
+# Value of each altered parameter with no mismatch
+NOMINAL_VALUES = {"delvto": 0.0, "factuo": 1.0, "area": 1.0}
 
 # Leave out the comparator. Its inputs are gates and it is powered down while VREF is measured,
 # and a sweep of all its devices at tt moved VREF by less than 1 uV.
@@ -352,7 +354,7 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
               "let settled = v(VREF)",
               "print settled", "op", "let nominal = v(VREF)", "print nominal"]
     for index, (_, path, term, _) in enumerate(parameters):
-        base = 0.0 if term == "delvto" else 1.0
+        base = NOMINAL_VALUES[term]
         lines += [f"alter {path} = {base + STEPS[term]:g}", "op", f"let plus_{index} = v(VREF)",
                   f"print plus_{index}", f"alter {path} = {base:g}"]
     lines += [".endc", ".end", ""]
@@ -668,20 +670,20 @@ def balance_deck(corner, temperature, target, parameters):
         "let joined_uv = 1e6 * (v(xcomparator.gp) - v(inp))",
         "print joined_uv",
     ]
-    runs = [("nominal", None, 0.0)]
+    runs = [("nominal", None, None, 0.0)]
     for index, (_, path, term, sigma) in enumerate(parameters):
-        base = 0.0 if term == "delvto" else 1.0
-        runs += [(f"plus_{index}", path, base + sigma), (f"minus_{index}", path, base - sigma)]
-    for label, path, value in runs:
+        base = NOMINAL_VALUES[term]
+        runs += [(f"plus_{index}", path, term, base + sigma), (f"minus_{index}", path, term, base - sigma)]
+    for label, path, term, value in runs:
         if path:
             lines.append(f"alter {path} = {value:.9g}")
         for side, sign in (("high", 1), ("low", -1)):
             lines += [f"alter vinp dc = {target + sign * half:.9g}", f"alter vinn dc = {target - sign * half:.9g}",
                       "op", f"let {side}_{label} = v(xcomparator.b1) - v(xcomparator.b2)", f"print {side}_{label}"]
         if path:
-            lines.append(f"alter {path} = {0.0 if path.endswith('[delvto]') else 1.0:g}")
+            lines.append(f"alter {path} = {NOMINAL_VALUES[term]:g}")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), [label for label, _, _ in runs]
+    return "\n".join(lines), [label for label, _, _, _ in runs]
 
 
 def staircase_levels():
@@ -742,7 +744,7 @@ def submit_comparator(pool, corner, temperature, target, parameters):
     balance = pool.submit(run_balance, corner, temperature, target, preamp)
     stairs = {}
     for _, path, term, _ in cross:
-        base = 0.0 if term == "delvto" else 1.0
+        base = NOMINAL_VALUES[term]
         for sign, label in ((1, "plus"), (-1, "minus")):
             stairs[term, sign] = pool.submit(run_staircase, corner, temperature, target, path,
                                              base + sign * CROSS_SHIFTS[term], f"cross_{term}_{label}")

@@ -60,18 +60,25 @@ def output_resistance_ohm(sink_current, vref):
     return float(-slope)
 
 
+def _last_exit(t, v, final, tolerance):
+    """Index of the first point after the last one outside the band, None if none is outside."""
+    outside = np.abs(v - final) > tolerance * abs(final)
+    if not outside.any():
+        return None
+    return int(np.nonzero(outside)[0][-1]) + 1
+
+
 def settle_time(time, value, final, tolerance, start=0.0):
     """Time from start after which value stays within tolerance (relative) of final."""
     t, v = _clean_pair(time, value, "settle")
     if final == 0:
         raise MeasurementError("settle: final value is zero")
-    outside = np.abs(v - final) > tolerance * abs(final)
-    if outside[-1]:
-        raise MeasurementError("settle: the record ends outside the band")
-    if not outside.any():
+    exit_index = _last_exit(t, v, final, tolerance)
+    if exit_index is None:
         return t[0] - start
-    last_out = np.nonzero(outside)[0][-1]
-    return t[last_out + 1] - start
+    if exit_index == len(t):
+        raise MeasurementError("settle: the record ends outside the band")
+    return t[exit_index] - start
 
 
 def window(time, value, start, stop):
@@ -114,12 +121,6 @@ def first_crossing(time, value, level, after=0.0):
     raise MeasurementError(f"crossing: no rise through {level:g} after {after:g}")
 
 
-def first_fall(time, value, level, after=0.0):
-    """First time after the given one at which value falls through level."""
-    t, v = _clean_pair(time, value, "crossing")
-    return first_crossing(t, -v, -level, after)
-
-
 def recovery_time(time, value, final, tolerance, start, stop):
     """Time from start to the last exit from the band around final, within start to stop.
 
@@ -128,13 +129,25 @@ def recovery_time(time, value, final, tolerance, start, stop):
     if final == 0:
         raise MeasurementError("recovery: final value is zero")
     t, v = window(time, value, start, stop)
-    outside = np.abs(v - final) > tolerance * abs(final)
-    if not outside.any():
+    exit_index = _last_exit(t, v, final, tolerance)
+    if exit_index is None:
         return 0.0
-    if outside[-1]:
+    if exit_index == len(t):
         return stop - start
-    last_out = np.nonzero(outside)[0][-1]
-    return float(t[last_out + 1] - start)
+    return float(t[exit_index] - start)
+
+
+def settled_start(vref, target, kick, bypass_gate, supply_low, supply, window=0.10, level=0.9):
+    """Refuse a record whose first point is not the settled state of the reference.
+
+    VREF within window (relative) of the target, kick and the filter's bypass gate above level
+    times the supply, and the supply-low detector below the rest of it."""
+    if abs(vref - target) > window * target:
+        raise MeasurementError(f"start: VREF {vref:.4f} V is not near the target {target:.4f} V")
+    if kick < level * supply or bypass_gate < level * supply:
+        raise MeasurementError("start: kick or the bypass gate is low")
+    if supply_low > (1 - level) * supply:
+        raise MeasurementError("start: the supply-low detector is set")
 
 
 def error_pct(vref, target):

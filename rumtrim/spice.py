@@ -111,19 +111,28 @@ def figures(log, names):
     return found
 
 
-def read_table(path, columns):
-    """Numeric table written by ngspice wrdata: pairs of (scale, value) columns."""
+def read_columns(path, count):
+    """Columns of a numeric table written by ngspice wrdata, with count columns in every row."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"table {path} was not written")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SimulationError(f"{path}: unreadable: {exc}") from exc
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         try:
             rows.append([float(word) for word in line.split()])
         except ValueError as exc:
             raise SimulationError(f"{path}:{number}: unparsed line") from exc
-    if not rows or any(len(row) != 2 * columns for row in rows):
-        raise SimulationError(f"{path}: expected {2 * columns} columns in every row")
-    return rows
+    if not rows or any(len(row) != count for row in rows):
+        raise SimulationError(f"{path}: expected {count} columns in every row")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_table(path, columns):
+    """Numeric table written by ngspice wrdata: rows of (scale, value) pairs, columns pairs each."""
+    return [list(row) for row in zip(*read_columns(path, 2 * columns))]

@@ -37,29 +37,12 @@ def shown(path):
 def read_columns(path, count, first=None, last=None, minimum_rows=2):
     """Columns of a wrdata table whose first column reaches from first to last."""
     print(f"reading {shown(path)}", flush=True)
-    if not path.is_file():
-        raise PlotError(f"{shown(path)} is missing")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise PlotError(f"{shown(path)} is unreadable: {exc}") from exc
-
-    columns = [[] for _ in range(count)]
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != count:
-            raise PlotError(f"{shown(path)}:{number}: {len(words)} columns, {count} expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as exc:
-            raise PlotError(f"{shown(path)}:{number}: unparsed line") from exc
-        if not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{shown(path)}:{number}: value is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
+        columns = spice.read_columns(path, count)
+    except spice.SimulationError as exc:
+        raise PlotError(str(exc).replace(str(path), shown(path))) from exc
+    if not all(math.isfinite(value) for column in columns for value in column):
+        raise PlotError(f"{shown(path)}: a value is not finite")
     if len(columns[0]) < minimum_rows:
         raise PlotError(f"{shown(path)}: {len(columns[0])} rows, at least {minimum_rows} needed")
     scale = columns[0]

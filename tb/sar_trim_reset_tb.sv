@@ -4,20 +4,12 @@
 
 module sar_trim_reset_tb;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'bx;
-  logic       trim_en = 1'b0;
-  logic       cmp = 1'b0;
-  logic [4:0] fuse = 5'b01101;
-  logic [4:0] trim;
-  logic       half;
-  logic [4:0] code;
-  logic       done;
-  logic       cmp_clk;
-  logic       cmp_en;
+`include "sar_trim_harness.svh"
+
   integer     unknown = 0;
 
-  sar_trim dut (.*);
+  // rst_n starts unknown, as at power-up, and the fuses hold a code
+  initial fuse = 5'b01101;
 
   always #5000 clk = ~clk;
 

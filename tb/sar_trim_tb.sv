@@ -8,23 +8,17 @@ module sar_trim_tb;
   localparam real BASE_MV = 470.0;
   localparam real STEP_MV = 1.3;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       trim_en = 1'b0;
-  logic       cmp = 1'b0;
-  logic [4:0] fuse = 5'd0;
-  logic [4:0] trim;
-  logic       half;
-  logic [4:0] code;
-  logic       done;
-  logic       cmp_clk;
-  logic       cmp_en;
+`include "sar_trim_harness.svh"
 
   real        vtrim_mv;
   integer     failures = 0;
   integer     checks = 0;
 
-  sar_trim dut (.*);
+  // Reset asserted and the fuses blank from time zero
+  initial begin
+    rst_n = 1'b0;
+    fuse = 5'd0;
+  end
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -206,19 +206,6 @@ def test_first_crossing_needs_a_rise():
         measure.first_crossing(time, 1.2 - time * 1e5, 0.6)
 
 
-def test_first_fall_of_known_edges():
-    time = np.linspace(0, 10, 1001)
-    value = np.where((time > 2) & (time < 6), 1.0, 0.0)
-    assert measure.first_fall(time, value, 0.5) == pytest.approx(6.0, abs=0.011)
-    assert measure.first_crossing(time, value, 0.5) == pytest.approx(2.0, abs=0.011)
-
-
-def test_first_fall_needs_a_fall():
-    time = np.linspace(0, 10, 101)
-    with pytest.raises(MeasurementError):
-        measure.first_fall(time, time / 10, 0.5)
-
-
 def test_recovery_of_decaying_step():
     time = np.linspace(0, 100e-6, 10001)
     final = 0.5
@@ -265,3 +252,18 @@ def test_output_resistance_refuses_rising_or_garbled_record():
         measure.output_resistance_ohm(current[:2], np.array([0.58, 0.579]))
     with pytest.raises(MeasurementError):
         measure.output_resistance_ohm(current, np.array([0.58, np.nan, 0.57]))
+
+
+def test_settled_start_passes_the_settled_state():
+    measure.settled_start(0.579, 0.5792, 3.3, 3.3, 0.08, 3.3)
+
+
+@pytest.mark.parametrize("vref, kick, bypass_gate, supply_low", [
+    (0.50, 3.3, 3.3, 0.0),  # VREF far from the target
+    (0.579, 0.2, 3.3, 0.0),  # kick still low
+    (0.579, 3.3, 1.0, 0.0),  # bypass still closed
+    (0.579, 3.3, 3.3, 2.0),  # detector set
+])
+def test_settled_start_refuses_other_states(vref, kick, bypass_gate, supply_low):
+    with pytest.raises(MeasurementError):
+        measure.settled_start(vref, 0.5792, kick, bypass_gate, supply_low, 3.3)

@@ -48,3 +48,20 @@ def test_error_lines_are_caught():
     assert spice.ERROR_LINE.search("doAnalyses: TRAN:  Timestep too small")
     assert spice.ERROR_LINE.search(" meas tran vref failed!")
     assert not spice.ERROR_LINE.search("Note: Simulation executed from .control section")
+
+
+def test_read_columns_of_a_complex_vector(tmp_path):
+    path = tmp_path / "transfer.dat"
+    path.write_text(" 1.0e+01  2.0e-03  -1.0e-04\n 1.0e+02  1.5e-03  -2.0e-04\n")
+    frequency, real, imaginary = spice.read_columns(path, 3)
+    assert frequency == [10.0, 100.0]
+    assert real == [2.0e-3, 1.5e-3]
+    assert imaginary == [-1.0e-4, -2.0e-4]
+
+
+def test_read_table_gives_rows_of_pairs(tmp_path):
+    path = tmp_path / "pairs.dat"
+    path.write_text(" 0 0.5 0 1.2\n 1e-06 0.51 1e-06 1.1\n")
+    assert spice.read_table(path, 2) == [[0.0, 0.5, 0.0, 1.2], [1e-6, 0.51, 1e-6, 1.1]]
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, 1)
