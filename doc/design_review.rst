@@ -332,9 +332,10 @@ stages extracted (doc/notes on the supply events). No requirement was eased.
        to settle within 1% with the first pair's source and well held (hand deck), against the
        30 us that the drawn front end's locked row will ask.
      - Medium: start-up rests on a coupling that the drawn divider may lose
-     - Open. Three recorded attempts at a precharge of its own missed: a replica at the same
-       lengths lands 14% high, a shorter one 1.35 to 2.64% off, a landing capacitor slows it
-       to 85 to 112 us (doc/notes on the divider's start-up attempts). The row needs more
+     - Open. Four recorded attempts missed: a replica at the same lengths lands 14% high, a
+       shorter one 1.35 to 2.64% off, a landing capacitor slows it to 85 to 112 us, and a
+       capacitive divider beside it lands within 1% only while its load stays within about
+       15% of one value (doc/notes on the divider's start-up attempts). The row needs more
        divider current at slow_cold, which moves the zero-TC voltage.
      - pending row divider_startup; startup rows (met)
    * - P1
