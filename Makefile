@@ -76,6 +76,11 @@ layout-png: layout
 
 # Draw the datasheet curves into doc/ from a full signoff run (PLOT_OPTIONS=--sim takes the
 # folders of signoff sim instead)
+# Draw each leaf sheet into doc/sheet_CELL.png (needs rsvg-convert, Debian's librsvg2-bin)
+.PHONY: sheet-pngs
+sheet-pngs:
+	python3 scripts/sheet_pngs.py
+
 .PHONY: datasheet-plots
 datasheet-plots:
 	python3 -m pip install -q matplotlib

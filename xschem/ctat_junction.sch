@@ -4,139 +4,190 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -360 0 0 {name=p3 lab=pbias}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=pcas}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=vbe}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP1S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=m1}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 -630 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {unit leg source; 10 legs give 1 uA at tt} 60 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MP1C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -450 0 1 {name=l5 lab=vbe}
-C {lab_pin.sym} -20 -480 0 0 {name=l6 lab=pcas}
-C {lab_pin.sym} 20 -510 0 1 {name=l7 lab=m1}
-C {lab_pin.sym} 20 -480 0 1 {name=l8 lab=vdd}
-T {unit leg cascode} 60 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MP2S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -570 0 1 {name=l9 lab=m2}
-C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=pbias}
-C {lab_pin.sym} 420 -630 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
-T {unit leg source} 460 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -480 0 0 {name=MP2C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -450 0 1 {name=l13 lab=vbe}
-C {lab_pin.sym} 380 -480 0 0 {name=l14 lab=pcas}
-C {lab_pin.sym} 420 -510 0 1 {name=l15 lab=m2}
-C {lab_pin.sym} 420 -480 0 1 {name=l16 lab=vdd}
-T {unit leg cascode} 460 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MP3S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -570 0 1 {name=l17 lab=m3}
-C {lab_pin.sym} 780 -600 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 820 -630 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 820 -600 0 1 {name=l20 lab=vdd}
-T {unit leg source} 860 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=MP3C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -450 0 1 {name=l21 lab=vbe}
-C {lab_pin.sym} 780 -480 0 0 {name=l22 lab=pcas}
-C {lab_pin.sym} 820 -510 0 1 {name=l23 lab=m3}
-C {lab_pin.sym} 820 -480 0 1 {name=l24 lab=vdd}
-T {unit leg cascode} 860 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=MP4S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -570 0 1 {name=l25 lab=m4}
-C {lab_pin.sym} 1180 -600 0 0 {name=l26 lab=pbias}
-C {lab_pin.sym} 1220 -630 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1220 -600 0 1 {name=l28 lab=vdd}
-T {unit leg source} 1260 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -480 0 0 {name=MP4C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -450 0 1 {name=l29 lab=vbe}
-C {lab_pin.sym} 1180 -480 0 0 {name=l30 lab=pcas}
-C {lab_pin.sym} 1220 -510 0 1 {name=l31 lab=m4}
-C {lab_pin.sym} 1220 -480 0 1 {name=l32 lab=vdd}
-T {unit leg cascode} 1260 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=MP5S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -570 0 1 {name=l33 lab=m5}
-C {lab_pin.sym} 1580 -600 0 0 {name=l34 lab=pbias}
-C {lab_pin.sym} 1620 -630 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1620 -600 0 1 {name=l36 lab=vdd}
-T {unit leg source} 1660 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -480 0 0 {name=MP5C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -450 0 1 {name=l37 lab=vbe}
-C {lab_pin.sym} 1580 -480 0 0 {name=l38 lab=pcas}
-C {lab_pin.sym} 1620 -510 0 1 {name=l39 lab=m5}
-C {lab_pin.sym} 1620 -480 0 1 {name=l40 lab=vdd}
-T {unit leg cascode} 1660 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -600 0 0 {name=MP6S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -570 0 1 {name=l41 lab=m6}
-C {lab_pin.sym} 1980 -600 0 0 {name=l42 lab=pbias}
-C {lab_pin.sym} 2020 -630 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 2020 -600 0 1 {name=l44 lab=vdd}
-T {unit leg source} 2060 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -480 0 0 {name=MP6C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -450 0 1 {name=l45 lab=vbe}
-C {lab_pin.sym} 1980 -480 0 0 {name=l46 lab=pcas}
-C {lab_pin.sym} 2020 -510 0 1 {name=l47 lab=m6}
-C {lab_pin.sym} 2020 -480 0 1 {name=l48 lab=vdd}
-T {unit leg cascode} 2060 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -600 0 0 {name=MP7S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -570 0 1 {name=l49 lab=m7}
-C {lab_pin.sym} 2380 -600 0 0 {name=l50 lab=pbias}
-C {lab_pin.sym} 2420 -630 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 2420 -600 0 1 {name=l52 lab=vdd}
-T {unit leg source} 2460 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -480 0 0 {name=MP7C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -450 0 1 {name=l53 lab=vbe}
-C {lab_pin.sym} 2380 -480 0 0 {name=l54 lab=pcas}
-C {lab_pin.sym} 2420 -510 0 1 {name=l55 lab=m7}
-C {lab_pin.sym} 2420 -480 0 1 {name=l56 lab=vdd}
-T {unit leg cascode} 2460 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -600 0 0 {name=MP8S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -570 0 1 {name=l57 lab=m8}
-C {lab_pin.sym} 2780 -600 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 2820 -630 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 2820 -600 0 1 {name=l60 lab=vdd}
-T {unit leg source} 2860 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -480 0 0 {name=MP8C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -450 0 1 {name=l61 lab=vbe}
-C {lab_pin.sym} 2780 -480 0 0 {name=l62 lab=pcas}
-C {lab_pin.sym} 2820 -510 0 1 {name=l63 lab=m8}
-C {lab_pin.sym} 2820 -480 0 1 {name=l64 lab=vdd}
-T {unit leg cascode} 2860 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -600 0 0 {name=MP9S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -570 0 1 {name=l65 lab=m9}
-C {lab_pin.sym} 3180 -600 0 0 {name=l66 lab=pbias}
-C {lab_pin.sym} 3220 -630 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 3220 -600 0 1 {name=l68 lab=vdd}
-T {unit leg source} 3260 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -480 0 0 {name=MP9C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -450 0 1 {name=l69 lab=vbe}
-C {lab_pin.sym} 3180 -480 0 0 {name=l70 lab=pcas}
-C {lab_pin.sym} 3220 -510 0 1 {name=l71 lab=m9}
-C {lab_pin.sym} 3220 -480 0 1 {name=l72 lab=vdd}
-T {unit leg cascode} 3260 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -600 0 0 {name=MP10S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -570 0 1 {name=l73 lab=m10}
-C {lab_pin.sym} 3580 -600 0 0 {name=l74 lab=pbias}
-C {lab_pin.sym} 3620 -630 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 3620 -600 0 1 {name=l76 lab=vdd}
-T {unit leg source} 3660 -620 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -480 0 0 {name=MP10C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -450 0 1 {name=l77 lab=vbe}
-C {lab_pin.sym} 3580 -480 0 0 {name=l78 lab=pcas}
-C {lab_pin.sym} 3620 -510 0 1 {name=l79 lab=m10}
-C {lab_pin.sym} 3620 -480 0 1 {name=l80 lab=vdd}
-T {unit leg cascode} 3660 -500 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 20 -30 0 1 {name=l81 lab=vbe}
-C {lab_pin.sym} -20 0 0 0 {name=l82 lab=vbe}
-C {lab_pin.sym} 20 30 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l84 lab=vss}
-T {one emitter (Nx 1) keeps VBE inside the model's fitted range at 1 uA; selft 0 because self-heating stalls the model at low current and cold} 60 -20 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l85 lab=vbe}
-C {lab_pin.sym} 500 30 0 0 {name=l86 lab=vss}
-T {estimated wire load} 530 -20 0 0 0.20 0.20 {}
-T {Generated by xschem/generate_bias_cells.py} -400 -520 0 0 0.30 0.30 {}
+N -200 -400 20 -400 {}
+N 20 -400 60 -400 {}
+N 60 -400 220 -400 {}
+N 220 -400 260 -400 {}
+N 260 -400 420 -400 {}
+N 420 -400 460 -400 {}
+N 460 -400 620 -400 {}
+N 620 -400 660 -400 {}
+N 660 -400 820 -400 {}
+N 820 -400 860 -400 {}
+N 860 -400 1020 -400 {}
+N 1020 -400 1060 -400 {}
+N 1060 -400 1220 -400 {}
+N 1220 -400 1260 -400 {}
+N 1260 -400 1420 -400 {}
+N 1420 -400 1460 -400 {}
+N 1460 -400 1620 -400 {}
+N 1620 -400 1660 -400 {}
+N 1660 -400 1820 -400 {}
+N 1820 -400 1860 -400 {}
+N -200 -350 -20 -350 {}
+N -20 -350 180 -350 {}
+N 180 -350 380 -350 {}
+N 380 -350 580 -350 {}
+N 580 -350 780 -350 {}
+N 780 -350 980 -350 {}
+N 980 -350 1180 -350 {}
+N 1180 -350 1380 -350 {}
+N 1380 -350 1580 -350 {}
+N 1580 -350 1780 -350 {}
+N -200 -230 -20 -230 {}
+N -20 -230 180 -230 {}
+N 180 -230 380 -230 {}
+N 380 -230 580 -230 {}
+N 580 -230 780 -230 {}
+N 780 -230 980 -230 {}
+N 980 -230 1180 -230 {}
+N 1180 -230 1380 -230 {}
+N 1380 -230 1580 -230 {}
+N 1580 -230 1780 -230 {}
+N 20 -400 20 -330 {}
+N 20 -270 20 -210 {}
+N 20 -150 20 -100 {}
+N 60 -400 60 -300 {}
+N 60 -300 60 -180 {}
+N 20 -300 60 -300 {}
+N 20 -180 60 -180 {}
+N -20 -350 -20 -300 {}
+N -20 -230 -20 -180 {}
+N 220 -400 220 -330 {}
+N 220 -270 220 -210 {}
+N 220 -150 220 -100 {}
+N 260 -400 260 -300 {}
+N 260 -300 260 -180 {}
+N 220 -300 260 -300 {}
+N 220 -180 260 -180 {}
+N 180 -350 180 -300 {}
+N 180 -230 180 -180 {}
+N 420 -400 420 -330 {}
+N 420 -270 420 -210 {}
+N 420 -150 420 -100 {}
+N 460 -400 460 -300 {}
+N 460 -300 460 -180 {}
+N 420 -300 460 -300 {}
+N 420 -180 460 -180 {}
+N 380 -350 380 -300 {}
+N 380 -230 380 -180 {}
+N 620 -400 620 -330 {}
+N 620 -270 620 -210 {}
+N 620 -150 620 -100 {}
+N 660 -400 660 -300 {}
+N 660 -300 660 -180 {}
+N 620 -300 660 -300 {}
+N 620 -180 660 -180 {}
+N 580 -350 580 -300 {}
+N 580 -230 580 -180 {}
+N 820 -400 820 -330 {}
+N 820 -270 820 -210 {}
+N 820 -150 820 -100 {}
+N 860 -400 860 -300 {}
+N 860 -300 860 -180 {}
+N 820 -300 860 -300 {}
+N 820 -180 860 -180 {}
+N 780 -350 780 -300 {}
+N 780 -230 780 -180 {}
+N 1020 -400 1020 -330 {}
+N 1020 -270 1020 -210 {}
+N 1020 -150 1020 -100 {}
+N 1060 -400 1060 -300 {}
+N 1060 -300 1060 -180 {}
+N 1020 -300 1060 -300 {}
+N 1020 -180 1060 -180 {}
+N 980 -350 980 -300 {}
+N 980 -230 980 -180 {}
+N 1220 -400 1220 -330 {}
+N 1220 -270 1220 -210 {}
+N 1220 -150 1220 -100 {}
+N 1260 -400 1260 -300 {}
+N 1260 -300 1260 -180 {}
+N 1220 -300 1260 -300 {}
+N 1220 -180 1260 -180 {}
+N 1180 -350 1180 -300 {}
+N 1180 -230 1180 -180 {}
+N 1420 -400 1420 -330 {}
+N 1420 -270 1420 -210 {}
+N 1420 -150 1420 -100 {}
+N 1460 -400 1460 -300 {}
+N 1460 -300 1460 -180 {}
+N 1420 -300 1460 -300 {}
+N 1420 -180 1460 -180 {}
+N 1380 -350 1380 -300 {}
+N 1380 -230 1380 -180 {}
+N 1620 -400 1620 -330 {}
+N 1620 -270 1620 -210 {}
+N 1620 -150 1620 -100 {}
+N 1660 -400 1660 -300 {}
+N 1660 -300 1660 -180 {}
+N 1620 -300 1660 -300 {}
+N 1620 -180 1660 -180 {}
+N 1580 -350 1580 -300 {}
+N 1580 -230 1580 -180 {}
+N 1820 -400 1820 -330 {}
+N 1820 -270 1820 -210 {}
+N 1820 -150 1820 -100 {}
+N 1860 -400 1860 -300 {}
+N 1860 -300 1860 -180 {}
+N 1820 -300 1860 -300 {}
+N 1820 -180 1860 -180 {}
+N 1780 -350 1780 -300 {}
+N 1780 -230 1780 -180 {}
+N 20 -100 220 -100 {}
+N 220 -100 420 -100 {}
+N 420 -100 620 -100 {}
+N 620 -100 820 -100 {}
+N 820 -100 1020 -100 {}
+N 1020 -100 1220 -100 {}
+N 1220 -100 1420 -100 {}
+N 1420 -100 1620 -100 {}
+N 1620 -100 1700 -100 {}
+N 1700 -100 1820 -100 {}
+N 1820 -100 1920 -100 {}
+N 1920 -100 2000 -100 {}
+N 1920 -100 1920 -60 {}
+N 1920 -60 1920 -30 {}
+N 1860 0 1880 0 {}
+N 1860 -60 1860 0 {}
+N 1860 -60 1920 -60 {}
+N 1920 0 1960 0 {}
+N 1960 0 1960 100 {}
+N 1920 30 1920 100 {}
+N 1700 -100 1700 -30 {}
+N 1700 30 1700 100 {}
+N -200 100 1700 100 {}
+N 1700 100 1920 100 {}
+N 1920 100 1960 100 {}
+T {ctat_junction: the junction and its bias legs} -200 -560 0 0 0.4 0.4 {}
+T {MP1S to MP10S: unit leg sources, 2u/20u; ten legs give 1 uA at tt.   MP1C to MP10C: unit leg cascodes, 2u/2u} -200 -500 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 100 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -350 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -200 -230 0 0 {name=p4 lab=pcas}
+C {iopin.sym} 2000 -100 0 1 {name=p5 lab=vbe}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP1S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MP1C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MP2S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=MP2C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MP3S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -180 0 0 {name=MP3C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=MP4S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -180 0 0 {name=MP4C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MP5S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -180 0 0 {name=MP5C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MP6S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -180 0 0 {name=MP6C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MP7S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=MP7C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MP8S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -180 0 0 {name=MP8C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=MP9S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -180 0 0 {name=MP9C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MP10S l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=MP10C l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1900 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+T {one emitter (Nx 1): VBE stays inside the model's fitted range at 1 uA} 1960 40 0 0 0.2 0.2 {}
+T {selft 0: self-heating stalls the model at low current and cold} 1960 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+T {estimated wire load} 1720 40 0 0 0.2 0.2 {}

@@ -23,7 +23,13 @@ pbias leaves isq_bias through a low-pass filter (a 4.4 Mohm long PMOS and 7 pF o
 
 VREF holds through the supply events of a buck or LDO input (doc/notes on the supply events). kick's capacitor sits on VDD, so a step inside the supply range does not start the precharge again. pbias_diode and pcas are held to VDD by 15 pF and 2.4 pF, so a fast edge moves the tails little. A fast rise, or a fall faster than about 5 mV/us (a one-shot), closes the filter's bypass, and the filter starts again from its input. A supply-low detector, a replica of the last stage's stack against half a unit, resets kick and the bypass while VDD is below 1.40 to 1.68 V and releases them above 1.53 to 1.81 V (1 mV/us ramp, three corners). The top netlist carries an estimated capacitance on each route between cells until the macro is drawn.
 
-The leaf cells are xschem schematics in `xschem/`, typed out by the generator scripts beside them. The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
+A deep-dip reset, powered from the one-shot's hold node, which keeps the supply from before a fast fall for a few microseconds, empties the bias core and lifts pbias_diode to VDD when VDD falls below about 0.7 V, so the return from a deep brown-out runs the power-up sequence.
+
+The leaf cells are xschem schematics in `xschem/`. isq_bias, ctat_junction and vdiv are drawn as wired sheets and are edited as the source; ptat_stage, ptat_trim_stage and trim_comparator are still typed out by the writer scripts beside them. `make sheet-pngs` draws each sheet into `doc/` (isq_bias below, in two tiers: the core and its bias lines, then the helpers for start-up and supply events, with the estimated wire loads between them).
+
+![isq_bias](doc/sheet_isq_bias.png)
+
+The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
 
 ## Results
 
@@ -125,7 +131,7 @@ Magic extracts each of the trim array's 1,532 mirror fingers and their switches 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells and their generators |
+| `xschem/` | leaf cells: isq_bias, ctat_junction and vdiv drawn as wired sheets; ptat_stage, ptat_trim_stage and trim_comparator still typed out by their writers |
 | `netlist/` | the top level and the trim target |
 | `rtl/`, `tb/` | SAR logic, its d_cosim wrapper and its Icarus benches |
 | `benches/` | the benches that signoff runs, and block benches in `benches/blocks/` |

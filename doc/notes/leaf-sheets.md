@@ -1,0 +1,25 @@
+# Leaf sheets drawn as the source
+
+## What was seen
+
+Every leaf sheet was typed out by a Python writer: each device carried four net labels and no wire, so the sheet was a netlist in the shape of a drawing, and a reader of isq_bias could not follow the current from the core to the legs. The writers, not the sheets, were what got edited.
+
+## What changed
+
+isq_bias, ctat_junction and vdiv are now drawn in xschem's own format as wired sheets, and xschem/generate_bias_cells.py, which wrote all three, is removed. Supply runs along the top, ground along the bottom; each leg is a column (source, cascode, drain node, NMOS); the mirror and cascode gates of a group are joined by gate lines; the start-up, filter, bypass, one-shot, deep-dip reset and detector are groups of their own. isq_bias is drawn in two tiers. A net is labelled where it leaves its group or the cell, and inner nets that the estimated wire loads, the benches or the error model name (md, vx, dn5 and so on) carry a wire name. The estimated wire loads sit in one block between the tiers, each on the net it names. Each device has a short note on the reason for its size, carried over from the typed-out sheets and shortened.
+
+ptat_stage, ptat_trim_stage and trim_comparator are still typed out by xschem/generate_ptat_cells.py and xschem/generate_trim_comparator.py.
+
+## Equivalence run
+
+Before the writer was removed, the netlist that xschem writes from each new sheet was compared with the one it wrote from the typed-out sheet of the commit before (xschem -n -s -q -x on both, then `netgen -batch lvs` with the kit's ihp-sg13g2_setup.tcl):
+
+| Cell | Devices, old and new | netgen |
+|---|---|---|
+| isq_bias | 124 and 124 (82 after netgen merges the parallel wire loads) | Circuits match uniquely |
+| ctat_junction | 22 and 22 | Circuits match uniquely |
+| vdiv | 3 and 3 | Circuits match uniquely |
+
+A sorted comparison of the device lines gave the same result with net names kept: every line is identical except that the two inner nodes of the start-up pull-up stack, su1 and su2, are now named by xschem (net1, net2), and ctat_junction's leg nodes m1 to m10 are net1 to net10. No bench or model reads those nodes. The planted fault bias_pair_small_area was made again against the new isq_bias sheet and applies to it.
+
+The benches were not rerun for this change, since the netlists are the same device for device and net for net; the clean-clone CI run of the commit is the check that covers the rows.
