@@ -4,134 +4,244 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=20u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=pbias}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {6 unit legs as one device, 0.6 uA tail} 70 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MT2 l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 120 0 0 {name=l5 lab=pcas}
-C {lab_pin.sym} 20 90 0 1 {name=l6 lab=tail}
-C {lab_pin.sym} 20 150 0 1 {name=l7 lab=common}
-C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vdd}
-T {unit-leg cascode, 6 legs} 70 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 300 0 0 {name=M11 l=13u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 300 0 0 {name=l9 lab=vin}
-C {lab_pin.sym} -180 270 0 1 {name=l10 lab=common}
-C {lab_pin.sym} -180 330 0 1 {name=l11 lab=mirror}
-C {lab_pin.sym} -180 300 0 1 {name=l12 lab=common}
-T {K1 = 1, 390 um2 for offset} -130 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 300 0 0 {name=M12 l=13u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l13 lab=fb}
-C {lab_pin.sym} 220 270 0 1 {name=l14 lab=common}
-C {lab_pin.sym} 220 330 0 1 {name=l15 lab=vout}
-C {lab_pin.sym} 220 300 0 1 {name=l16 lab=common}
-T {W/L 2.3: inversion level about 2 at 133 nA, so VSD = VSG keeps headroom} 270 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MK l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 300 0 0 {name=l17 lab=kick}
-C {lab_pin.sym} 420 270 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 420 330 0 1 {name=l19 lab=mirror}
-C {lab_pin.sym} 420 300 0 1 {name=l20 lab=vdd}
-T {precharges the mirror while kick is low at power-up; the mirror gates lag the output otherwise} 470 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 600 0 0 {name=MD1 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 600 0 0 {name=l21 lab=mirror}
-C {lab_pin.sym} -580 570 0 1 {name=l22 lab=mirror}
-C {lab_pin.sym} -580 630 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} -580 600 0 1 {name=l24 lab=vss}
-T {K2 unit, 100 um2: a small mirror keeps its pole above the loop} -530 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -440 600 0 0 {name=MD2 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -460 600 0 0 {name=l25 lab=mirror}
-C {lab_pin.sym} -420 570 0 1 {name=l26 lab=mirror}
-C {lab_pin.sym} -420 630 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} -420 600 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -280 600 0 0 {name=MD3 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -300 600 0 0 {name=l29 lab=mirror}
-C {lab_pin.sym} -260 570 0 1 {name=l30 lab=mirror}
-C {lab_pin.sym} -260 630 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} -260 600 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 600 0 0 {name=MD4 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 600 0 0 {name=l33 lab=mirror}
-C {lab_pin.sym} -100 570 0 1 {name=l34 lab=mirror}
-C {lab_pin.sym} -100 630 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} -100 600 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 600 0 0 {name=MD5 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 600 0 0 {name=l37 lab=mirror}
-C {lab_pin.sym} 60 570 0 1 {name=l38 lab=mirror}
-C {lab_pin.sym} 60 630 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 60 600 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MD6 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 600 0 0 {name=l41 lab=mirror}
-C {lab_pin.sym} 220 570 0 1 {name=l42 lab=mirror}
-C {lab_pin.sym} 220 630 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 220 600 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 600 0 0 {name=MD7 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 600 0 0 {name=l45 lab=mirror}
-C {lab_pin.sym} 380 570 0 1 {name=l46 lab=mirror}
-C {lab_pin.sym} 380 630 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 380 600 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MD8 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 600 0 0 {name=l49 lab=mirror}
-C {lab_pin.sym} 540 570 0 1 {name=l50 lab=mirror}
-C {lab_pin.sym} 540 630 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 540 600 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 600 0 0 {name=MD9 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 600 0 0 {name=l53 lab=mirror}
-C {lab_pin.sym} 700 570 0 1 {name=l54 lab=mirror}
-C {lab_pin.sym} 700 630 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 700 600 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MD10 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 600 0 0 {name=l57 lab=mirror}
-C {lab_pin.sym} 860 570 0 1 {name=l58 lab=mirror}
-C {lab_pin.sym} 860 630 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 860 600 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MD11 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 600 0 0 {name=l61 lab=mirror}
-C {lab_pin.sym} 1020 570 0 1 {name=l62 lab=mirror}
-C {lab_pin.sym} 1020 630 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1020 600 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 800 0 0 {name=MO1 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -620 800 0 0 {name=l65 lab=mirror}
-C {lab_pin.sym} -580 770 0 1 {name=l66 lab=vout}
-C {lab_pin.sym} -580 830 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} -580 800 0 1 {name=l68 lab=vss}
-T {output: 6 units, 600 um2 for matching} -530 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -440 800 0 0 {name=MO2 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -460 800 0 0 {name=l69 lab=mirror}
-C {lab_pin.sym} -420 770 0 1 {name=l70 lab=vout}
-C {lab_pin.sym} -420 830 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} -420 800 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -280 800 0 0 {name=MO3 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -300 800 0 0 {name=l73 lab=mirror}
-C {lab_pin.sym} -260 770 0 1 {name=l74 lab=vout}
-C {lab_pin.sym} -260 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} -260 800 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 800 0 0 {name=MO4 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 800 0 0 {name=l77 lab=mirror}
-C {lab_pin.sym} -100 770 0 1 {name=l78 lab=vout}
-C {lab_pin.sym} -100 830 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} -100 800 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 800 0 0 {name=MO5 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 800 0 0 {name=l81 lab=mirror}
-C {lab_pin.sym} 60 770 0 1 {name=l82 lab=vout}
-C {lab_pin.sym} 60 830 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 60 800 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MO6 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l85 lab=mirror}
-C {lab_pin.sym} 220 770 0 1 {name=l86 lab=vout}
-C {lab_pin.sym} 220 830 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 220 800 0 1 {name=l88 lab=vss}
-T {K2 = 11/6: diode units under M11, output units under M12} -600 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 450 0 0 {name=CC1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 420 0 1 {name=l89 lab=vout}
-C {lab_pin.sym} 800 480 0 1 {name=l90 lab=vss}
-T {2 pF MIM: makes the output pole dominant, crossover near 200 kHz} 820 440 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -400 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p1 lab=vss}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=pbias}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=pcas}
-C {iopin.sym} -400 -320 0 0 {name=p4 lab=vin}
-C {iopin.sym} -400 -300 0 0 {name=p5 lab=vout}
-C {iopin.sym} -400 -280 0 0 {name=p6 lab=fb}
-C {iopin.sym} -400 -260 0 0 {name=p7 lab=kick}
-T {Generated by xschem/generate_ptat_cells.py} -400 -480 0 0 0.2 0.2 {}
+N -300 -900 420 -900 {}
+N -300 -100 20 -100 {}
+N -20 -320 -20 -250 {}
+N -20 -320 20 -320 {}
+N 20 -500 80 -500 {}
+N 20 -320 20 -280 {}
+N 20 -320 120 -320 {}
+N 20 -250 60 -250 {}
+N 20 -220 20 -100 {}
+N 20 -100 60 -100 {}
+N 60 -250 60 -100 {}
+N 60 -100 220 -100 {}
+N 120 -600 120 -530 {}
+N 120 -600 160 -600 {}
+N 120 -500 160 -500 {}
+N 120 -470 120 -320 {}
+N 120 -320 180 -320 {}
+N 160 -600 160 -500 {}
+N 160 -600 420 -600 {}
+N 180 -320 180 -250 {}
+N 180 -320 220 -320 {}
+N 220 -320 220 -280 {}
+N 220 -320 380 -320 {}
+N 220 -250 260 -250 {}
+N 220 -220 220 -100 {}
+N 220 -100 260 -100 {}
+N 260 -250 260 -100 {}
+N 260 -100 420 -100 {}
+N 320 -780 380 -780 {}
+N 320 -660 380 -660 {}
+N 380 -320 380 -250 {}
+N 380 -320 420 -320 {}
+N 420 -900 420 -810 {}
+N 420 -900 460 -900 {}
+N 420 -780 460 -780 {}
+N 420 -750 420 -720 {}
+N 420 -720 420 -690 {}
+N 420 -660 460 -660 {}
+N 420 -630 420 -600 {}
+N 420 -600 720 -600 {}
+N 420 -320 420 -280 {}
+N 420 -320 580 -320 {}
+N 420 -250 460 -250 {}
+N 420 -220 420 -100 {}
+N 420 -100 460 -100 {}
+N 460 -900 460 -780 {}
+N 460 -900 1320 -900 {}
+N 460 -780 460 -660 {}
+N 460 -250 460 -100 {}
+N 460 -100 620 -100 {}
+N 580 -320 580 -250 {}
+N 580 -320 620 -320 {}
+N 620 -500 680 -500 {}
+N 620 -320 620 -280 {}
+N 620 -320 780 -320 {}
+N 620 -250 660 -250 {}
+N 620 -220 620 -100 {}
+N 620 -100 660 -100 {}
+N 660 -250 660 -100 {}
+N 660 -100 820 -100 {}
+N 720 -600 720 -530 {}
+N 720 -600 760 -600 {}
+N 720 -500 760 -500 {}
+N 720 -470 720 -420 {}
+N 720 -420 3500 -420 {}
+N 760 -600 760 -500 {}
+N 780 -320 780 -250 {}
+N 780 -320 820 -320 {}
+N 820 -320 820 -280 {}
+N 820 -320 980 -320 {}
+N 820 -250 860 -250 {}
+N 820 -220 820 -100 {}
+N 820 -100 860 -100 {}
+N 860 -250 860 -100 {}
+N 860 -100 1020 -100 {}
+N 980 -320 980 -250 {}
+N 980 -320 1020 -320 {}
+N 1020 -320 1020 -280 {}
+N 1020 -320 1180 -320 {}
+N 1020 -250 1060 -250 {}
+N 1020 -220 1020 -100 {}
+N 1020 -100 1060 -100 {}
+N 1060 -250 1060 -100 {}
+N 1060 -100 1220 -100 {}
+N 1180 -320 1180 -250 {}
+N 1180 -320 1220 -320 {}
+N 1220 -500 1280 -500 {}
+N 1220 -320 1220 -280 {}
+N 1220 -320 1320 -320 {}
+N 1220 -250 1260 -250 {}
+N 1220 -220 1220 -100 {}
+N 1220 -100 1260 -100 {}
+N 1260 -250 1260 -100 {}
+N 1260 -100 1420 -100 {}
+N 1320 -900 1320 -530 {}
+N 1320 -900 1360 -900 {}
+N 1320 -500 1360 -500 {}
+N 1320 -470 1320 -320 {}
+N 1320 -320 1380 -320 {}
+N 1360 -900 1360 -500 {}
+N 1380 -320 1380 -250 {}
+N 1380 -320 1420 -320 {}
+N 1420 -320 1420 -280 {}
+N 1420 -320 1580 -320 {}
+N 1420 -250 1460 -250 {}
+N 1420 -220 1420 -100 {}
+N 1420 -100 1460 -100 {}
+N 1460 -250 1460 -100 {}
+N 1460 -100 1620 -100 {}
+N 1580 -320 1580 -250 {}
+N 1580 -320 1620 -320 {}
+N 1620 -320 1620 -280 {}
+N 1620 -320 1780 -320 {}
+N 1620 -250 1660 -250 {}
+N 1620 -220 1620 -100 {}
+N 1620 -100 1660 -100 {}
+N 1660 -250 1660 -100 {}
+N 1660 -100 1820 -100 {}
+N 1780 -320 1780 -250 {}
+N 1780 -320 1820 -320 {}
+N 1820 -320 1820 -280 {}
+N 1820 -320 1980 -320 {}
+N 1820 -250 1860 -250 {}
+N 1820 -220 1820 -100 {}
+N 1820 -100 1860 -100 {}
+N 1860 -250 1860 -100 {}
+N 1860 -100 2020 -100 {}
+N 1980 -320 1980 -250 {}
+N 1980 -320 2020 -320 {}
+N 2020 -320 2020 -280 {}
+N 2020 -320 2380 -320 {}
+N 2020 -250 2060 -250 {}
+N 2020 -220 2020 -100 {}
+N 2020 -100 2060 -100 {}
+N 2060 -250 2060 -100 {}
+N 2060 -100 2420 -100 {}
+N 2380 -320 2380 -250 {}
+N 2380 -320 2580 -320 {}
+N 2420 -360 2420 -280 {}
+N 2420 -360 2620 -360 {}
+N 2420 -250 2460 -250 {}
+N 2420 -220 2420 -100 {}
+N 2420 -100 2460 -100 {}
+N 2460 -250 2460 -100 {}
+N 2460 -100 2620 -100 {}
+N 2580 -320 2580 -250 {}
+N 2580 -320 2780 -320 {}
+N 2620 -360 2620 -280 {}
+N 2620 -360 2820 -360 {}
+N 2620 -250 2660 -250 {}
+N 2620 -220 2620 -100 {}
+N 2620 -100 2660 -100 {}
+N 2660 -250 2660 -100 {}
+N 2660 -100 2820 -100 {}
+N 2780 -320 2780 -250 {}
+N 2780 -320 2980 -320 {}
+N 2820 -360 2820 -280 {}
+N 2820 -360 3020 -360 {}
+N 2820 -250 2860 -250 {}
+N 2820 -220 2820 -100 {}
+N 2820 -100 2860 -100 {}
+N 2860 -250 2860 -100 {}
+N 2860 -100 3020 -100 {}
+N 2980 -320 2980 -250 {}
+N 2980 -320 3180 -320 {}
+N 3020 -360 3020 -280 {}
+N 3020 -360 3220 -360 {}
+N 3020 -250 3060 -250 {}
+N 3020 -220 3020 -100 {}
+N 3020 -100 3060 -100 {}
+N 3060 -250 3060 -100 {}
+N 3060 -100 3220 -100 {}
+N 3180 -320 3180 -250 {}
+N 3180 -320 3380 -320 {}
+N 3220 -360 3220 -280 {}
+N 3220 -360 3420 -360 {}
+N 3220 -250 3260 -250 {}
+N 3220 -220 3220 -100 {}
+N 3220 -100 3260 -100 {}
+N 3260 -250 3260 -100 {}
+N 3260 -100 3420 -100 {}
+N 3380 -320 3380 -250 {}
+N 3420 -360 3420 -280 {}
+N 3420 -360 3500 -360 {}
+N 3420 -250 3460 -250 {}
+N 3420 -220 3420 -100 {}
+N 3420 -100 3460 -100 {}
+N 3460 -250 3460 -100 {}
+N 3460 -100 3650 -100 {}
+N 3500 -420 3500 -360 {}
+N 3500 -420 3800 -420 {}
+N 3500 -360 3650 -360 {}
+N 3650 -360 3650 -280 {}
+N 3650 -220 3650 -100 {}
+T {ptat_stage: unbalanced PMOS pair over a K2 = 11/6 NMOS mirror, closed through fb} -300 -1150 0 0 0.45 0.45 {}
+T {vout - vin = n phi_t ln(K1 K2). Tail: 6 unit legs; M11 and M12 in one well on common; 11 diode and 6 output units} -300 -1080 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -780 0 0 {name=MT1 l=20u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -660 0 0 {name=MT2 l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6 unit legs as one device, 0.6 uA tail} 500 -808 0 0 0.18 0.18 {}
+T {unit-leg cascode, 6 legs} 500 -688 0 0 0.18 0.18 {}
+C {iopin.sym} 320 -780 0 1 {name=p3 lab=pbias}
+C {iopin.sym} 320 -660 0 1 {name=p4 lab=pcas}
+C {lab_wire.sym} 420 -720 0 0 {name=l1 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -500 0 0 {name=M11 l=13u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -500 0 0 {name=M12 l=13u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {K1 = 1, 390 um2 for offset} -200 -460 0 0 0.18 0.18 {}
+T {W/L 2.3: inversion level about 2 at 133 nA,} 800 -528 0 0 0.18 0.18 {}
+T {so VSD = VSG keeps headroom} 800 -512 0 0 0.18 0.18 {}
+C {iopin.sym} 20 -500 0 1 {name=p5 lab=vin}
+C {iopin.sym} 620 -500 0 1 {name=p7 lab=fb}
+C {lab_wire.sym} 420 -600 0 0 {name=l2 lab=common}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -500 0 0 {name=MK l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {precharges the mirror while kick is low at power-up;} 1400 -528 0 0 0.18 0.18 {}
+T {the mirror gates lag the output otherwise} 1400 -512 0 0 0.18 0.18 {}
+C {iopin.sym} 1220 -500 0 1 {name=p8 lab=kick}
+C {lab_wire.sym} 120 -360 0 0 {name=l3 lab=mirror}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=MD1 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -250 0 0 {name=MD2 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -250 0 0 {name=MD3 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=MD4 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -250 0 0 {name=MD5 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -250 0 0 {name=MD6 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -250 0 0 {name=MD7 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -250 0 0 {name=MD8 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -250 0 0 {name=MD9 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -250 0 0 {name=MD10 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -250 0 0 {name=MD11 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -250 0 0 {name=MO1 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -250 0 0 {name=MO2 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -250 0 0 {name=MO3 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -250 0 0 {name=MO4 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -250 0 0 {name=MO5 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -250 0 0 {name=MO6 l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MD1 to MD11: K2 units, 4u/25u, 100 um2: a small mirror keeps its pole above the loop} -20 -200 0 0 0.18 0.18 {}
+T {MO1 to MO6: output, 600 um2 for matching} 2380 -200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3650 -250 0 0 {name=CC1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {2 pF MIM: makes the output pole dominant,} 3700 -300 0 0 0.18 0.18 {}
+T {crossover near 200 kHz} 3700 -284 0 0 0.18 0.18 {}
+C {iopin.sym} 3800 -420 0 1 {name=p6 lab=vout}
+C {iopin.sym} -300 -900 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p2 lab=vss}
