@@ -25,9 +25,11 @@ VREF holds through the supply events of a buck or LDO input (doc/notes on the su
 
 A deep-dip reset, powered from the one-shot's hold node, which keeps the supply from before a fast fall for a few microseconds, empties the bias core and lifts pbias_diode to VDD when VDD falls below about 0.7 V, so the return from a deep brown-out runs the power-up sequence.
 
-The leaf cells are xschem schematics in `xschem/`. isq_bias, ctat_junction, vdiv, ptat_stage and ptat_trim_stage are drawn as wired sheets and are edited as the source; trim_comparator is still typed out by the writer script beside it. `make sheet-pngs` draws each sheet into `doc/` (isq_bias below, in two tiers: the core and its bias lines, then the helpers for start-up and supply events, with the estimated wire loads between them).
+The leaf cells are xschem schematics in `xschem/`. All six are drawn as wired sheets and are edited as the source (doc/notes on the leaf sheets). `make sheet-pngs` draws each sheet into `doc/`: isq_bias below, in two tiers (the core and its bias lines, then the helpers for start-up and supply events, with the estimated wire loads between them), and ptat_trim_stage, the pair over its switched K2 segments and the DVDD inverters.
 
 ![isq_bias](doc/sheet_isq_bias.png)
+
+![ptat_trim_stage](doc/sheet_ptat_trim_stage.png)
 
 The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic is `rtl/sar_trim.sv`. It runs in ngspice through d_cosim (Verilator) and in Icarus.
 
@@ -131,7 +133,7 @@ Magic extracts each of the trim array's 1,532 mirror fingers and their switches 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, drawn as wired sheets except trim_comparator, which its writer still types out |
+| `xschem/` | the six leaf cells, drawn as wired sheets, and their symbols |
 | `netlist/` | the top level and the trim target |
 | `rtl/`, `tb/` | SAR logic, its d_cosim wrapper and its Icarus benches |
 | `benches/` | the benches that signoff runs, and block benches in `benches/blocks/` |

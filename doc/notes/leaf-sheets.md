@@ -6,9 +6,9 @@ Every leaf sheet was typed out by a Python writer: each device carried four net 
 
 ## What changed
 
-isq_bias, ctat_junction, vdiv, ptat_stage and ptat_trim_stage are now drawn in xschem's own format as wired sheets, and the two writers of those cells (xschem/generate_bias_cells.py and xschem/generate_ptat_cells.py) are removed. Supply runs along the top, ground along the bottom; each leg is a column (source, cascode, drain node, NMOS); the mirror and cascode gates of a group are joined by gate lines; the start-up, filter, bypass, one-shot, deep-dip reset and detector are groups of their own. isq_bias is drawn in two tiers. A net is labelled where it leaves its group or the cell, and inner nets that the estimated wire loads, the benches or the error model name (md, vx, dn5 and so on) carry a wire name. The estimated wire loads sit in one block between the tiers, each on the net it names. Each device has a short note on the reason for its size, carried over from the typed-out sheets and shortened.
+All six leaf cells (isq_bias, ctat_junction, vdiv, ptat_stage, ptat_trim_stage, trim_comparator) are now drawn in xschem's own format as wired sheets, and the three writers (xschem/generate_bias_cells.py, generate_ptat_cells.py and generate_trim_comparator.py) are removed. Supply runs along the top, ground along the bottom; each leg is a column (source, cascode, drain node, NMOS); the mirror and cascode gates of a group are joined by gate lines; the start-up, filter, bypass, one-shot, deep-dip reset and detector are groups of their own. isq_bias is drawn in two tiers. A net is labelled where it leaves its group or the cell, and inner nets that the estimated wire loads, the benches or the error model name (md, vx, dn5 and so on) carry a wire name. The estimated wire loads sit in one block between the tiers, each on the net it names. Each device has a short note on the reason for its size, carried over from the typed-out sheets and shortened.
 
-In the two stages the tail sits over the pair, whose sources and well join on one common line, the pair's drains run down to the NMOS mirror, and the mirror's units (or the trim stage's segments over their switches) share one gate line, the diode side on the left and the output side on the right. The trim stage's array is small enough as a schematic (seven segments a side) to be drawn like the rest, so no script types it out; its DVDD inverters form a group of their own. trim_comparator is still typed out by xschem/generate_trim_comparator.py.
+In the two stages the tail sits over the pair, whose sources and well join on one common line, the pair's drains run down to the NMOS mirror, and the mirror's units (or the trim stage's segments over their switches) share one gate line, the diode side on the left and the output side on the right. The trim stage's array is small enough as a schematic (seven segments a side) to be drawn like the rest, so no script types it out; its DVDD inverters form a group of their own. trim_comparator is drawn in two tiers: the preamplifier, latch, hold latch and input switch on vdd, then the control logic on dvdd (nand gates and inverters, inputs labelled) with the three level shifters and the keepers for an absent dvdd.
 
 ## Equivalence run
 
@@ -21,7 +21,8 @@ Before the writer was removed, the netlist that xschem writes from each new shee
 | vdiv | 3 and 3 | Circuits match uniquely |
 | ptat_stage | 23 and 23 | Circuits match uniquely |
 | ptat_trim_stage | 45 and 45 | Circuits match uniquely |
+| trim_comparator | 89 and 89 | Circuits match uniquely |
 
-A sorted comparison of the device lines gave the same result with net names kept: every line is identical except that the two inner nodes of the start-up pull-up stack, su1 and su2, are now named by xschem (net1, net2), and ctat_junction's leg nodes m1 to m10 are net1 to net10. No bench or model reads those nodes; both stages keep every net name. The planted faults bias_pair_small_area and mirror_unit_on_vss were made again against the new sheets and apply to them; the second now cuts the eleventh diode unit's drain from the mirror line and labels it vss, which gives the same netlist as before (MD11's drain on vss).
+A sorted comparison of the device lines gave the same result with net names kept: every line is identical except that the two inner nodes of the start-up pull-up stack, su1 and su2, are now named by xschem (net1, net2), and ctat_junction's leg nodes m1 to m10 are net1 to net10. No bench or model reads those nodes; both stages and the comparator keep every net name. The planted faults bias_pair_small_area and mirror_unit_on_vss were made again against the new sheets and apply to them; the second now cuts the eleventh diode unit's drain from the mirror line and labels it vss, which gives the same netlist as before (MD11's drain on vss).
 
 The benches were not rerun for this change, since the netlists are the same device for device and net for net; the clean-clone CI run of the commit is the check that covers the rows.
