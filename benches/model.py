@@ -350,7 +350,7 @@ def sensitivity_deck(corner, temperature, nodesets, parameters):
     """
     lines = decks.preamble(f"mismatch sensitivities at {temperature:g} C", corner, temperature)
     lines += reference_lines(corner) + nodesets
-    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", spice.NODESET_OPTRAN, "save VREF", "op",
+    lines += [f".option reltol={SENSITIVITY_RELTOL:g}", ".control", spice.CONTINUATION_OPTRAN, "save VREF", "op",
               "let settled = v(VREF)",
               "print settled", "op", "let nominal = v(VREF)", "print nominal"]
     for index, (_, path, term, _) in enumerate(parameters):
@@ -707,8 +707,9 @@ def staircase_deck(corner, temperature, target, path, value):
         f"alter {path} = {value:.9g}",
         "save out",
         # the clock edges are breakpoints and the step control resolves each strobe, so the step may
-        # grow to 250 ns between them (the same decisions as with 20 ns steps, in half the time)
-        f"tran 20n {stop:g}u 0 250n",
+        # grow to 100 ns between them (the same decisions as with 20 ns steps, in 56% of the time);
+        # at 250 ns one run under the bias_pair_small_area fault stopped with timestep too small
+        f"tran 20n {stop:g}u 0 100n",
     ]
     for step in range(len(levels)):
         lines.append(f"meas tran out_{step} find v(out) at={(SETTLE_PERIODS + step + 1) * period - READ_GUARD_US:g}u")

@@ -41,7 +41,7 @@ def reference_copy(code, dvdd):
 
 
 def control():
-    lines = [".control", spice.NODESET_OPTRAN]
+    lines = [".control", spice.CONTINUATION_OPTRAN]
     for stage in STAGES:
         run = 2 * (stage - 1)
         voltage_plot, current_plot = f"ac{run + 1}", f"ac{run + 2}"

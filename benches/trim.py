@@ -33,6 +33,7 @@ def code_sweep_deck(corner, temperature, half=False):
         *code_sources(corner.dvdd, half),
         decks.REFERENCE,
         ".control",
+        spice.CONTINUATION_OPTRAN,
         "save VREF",
         "dc vcode 0 31 1",
         f"wrdata code_{temperature}{'_half' if half else ''}.dat v(VREF)",

@@ -17,10 +17,12 @@ OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # filter bypass opens up to 606 us after the supply rises.
 # Newton from the initial guess runs first (the leading 0), as in the project's configuration.
 OPTRAN = "optran 0 1 1 1u 1m 0"
-# Analyses that start from the node sets of a solved operating point converge at once without
-# that first run, which then only adds a failed Newton run and gmin stepping to each point
-# (345 points of a sensitivity deck at slow_cold: 356 s with it).
-NODESET_OPTRAN = "optran 1 1 1 1u 1m 0"
+# Points that continue from a solved one (the steps of a DC sweep, or operating points started
+# from the node sets of a solved one) need no first Newton run from the initial guess, which then
+# only adds a failed run and gmin stepping to each point that needs help: 345 points of a
+# sensitivity deck at slow_cold took 356 s with it, and the trim bench's code sweep at slow_cold
+# 107 s against 81 s without it.
+CONTINUATION_OPTRAN = "optran 1 1 1 1u 1m 0"
 
 
 class SimulationError(RuntimeError):
