@@ -41,6 +41,7 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/e
 	@# Rename Magic's generated nets (a_X_Y#), because no node set can name a '#' and the
 	@# mismatch operating points of the model bench then fell back to gmin stepping
 	sed -i 's/#/_n/g' $@
+	python3 scripts/sort_capacitances.py $@
 	@grep -q '^\.subckt $* vdd' $@ || { echo "merged extraction of $* has no subcircuit with ports, see $(dir $@)$*.log"; exit 1; }
 
 clean:

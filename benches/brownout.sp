@@ -1,7 +1,10 @@
 rumtrimref brown-outs of several depths
 .include netlist/rumtrimref.spice
 .include netlist/target.spice
-.option method=gear reltol=1e-4 cshunt=1e-15
+* trtol=1 holds the local truncation error to its limit rather than seven times it: with the
+* default, the return from a dip stopped with timestep too small in one run in six, a different
+* one as the order of the extracted capacitors or the largest step changed
+.option method=gear reltol=1e-4 cshunt=1e-15 trtol=1
 
 .param fuse_level=0 dip_level=0.8
 
