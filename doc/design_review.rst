@@ -375,5 +375,9 @@ stages extracted (doc/notes on the supply events). No requirement was eased.
        (VREF near the target, kick and the bypass gate high, the detector released), with a
        nodeset that lets Newton reach it at most corners. Steps and droop share one transient
        per code; each dip is 150 us. The new benches took about 17 CPU-minutes of the CI run
-       (brownout 13.2, line_events 3.3, detector 0.9).
+       (brownout 13.2, line_events 3.3, detector 0.9). The whole run then took 280.7
+       CPU-minutes; larger time steps where the edges are breakpoints, Newton before gmin
+       stepping, one operating point for the stability bench's ac runs and forward
+       differences brought it to 153.7 (CI run at commit eee6ef7, doc/notes on the CI time),
+       with no row, corner, sample or fault dropped.
      - CPU time of the new benches in the closing note of the work

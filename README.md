@@ -35,39 +35,39 @@ The top level, `netlist/rumtrimref.spice`, is hand-written SPICE. The SAR logic 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at commit 0ced595, which ran `signoff run` on both configurations (SIGNOFF FAIL for signoff/rumtrimref.toml, whose failed row, the peak after a dip to 0.5 V, is now on the pending list with the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
+Every figure below comes from one run of `.ci/run` on a clean clone at commit eee6ef7, which ran `signoff run` on both configurations (SIGNOFF OPEN for signoff/rumtrimref.toml, where every row is met and the one open item is the listed fault miss, and SIGNOFF PASS for signoff/rumtrimref_core.toml). The two drawn cells, ptat_stage and ptat_trim_stage, are simulated from their extracted layouts (ptat_trim_stage from its merged extraction), and the other cells from their schematics. signoff's table says "on the schematic" for these rows because some cells are still schematics. The error-model rows come from the model, fitted at each corner from block benches of that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 17.5 to 29.5 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
-| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 18.8 to 39.8 ppm/C | tt | extracted core, drift bench |
-| VREF after the search, 20 mismatch samples | within +-0.6% | -0.16 to +0.20% | tt | extracted core, search bench |
-| VREF before trim, 20 mismatch samples | reported | 582.3 mV mean, 3.35 mV sigma | tt, code 16 | extracted core, search bench |
+| Drift after trim, -40 to 125 C, 3.3 V | at most 75 ppm/C | 17.6 to 29.6 ppm/C | tt, slow_cold, fast_hot | extracted core, drift bench |
+| Drift after trim, 20 mismatch samples (project row) | at most 75 ppm/C | 19.4 to 45.8 ppm/C | tt | extracted core, drift bench |
+| VREF after the search, 20 mismatch samples | within +-0.6% | -0.17 to +0.09% | tt | extracted core, search bench |
+| VREF before trim, 20 mismatch samples | reported | 583.0 mV mean, 3.49 mV sigma | tt, code 16 | extracted core, search bench |
 | Search at each corner | within +-0.6% | +0.01% (tt), -0.07% (slow_cold), -0.12% (fast_hot) | each corner | extracted core, search bench |
 | Line sensitivity, 2.2 to 3.6 V | at most 0.2 %/V | 0.006 to 0.045 %/V | three corners | extracted core, line bench |
-| Supply current, comparator off | at most 8 uA | 6.42 uA | tt | extracted core, idd bench |
-| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 37.1 to 78.4 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
-| VREF peak during the ramp (project row) | at most 110% of final | 100.6 to 106.8% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF move while the bias filter's bypass opens (project row) | at most 1% | 0.024 to 0.056% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF peak after a dip to 0.5 V at 800 us (project row) | at most 110% of final | 102.1 to 119.0%, unmet at tt and 2.2 V and at fast_hot (pending) | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
-| VREF through supply steps 2.2/3.6 V, 1 us and 100 ns edges (project rows) | at most 5%, back within 1% by 30 us | 2.98 to 4.15%, 9.4 to 19.9 us | three corners, codes 0 and 31 | extracted core, line_events bench |
-| VREF through a droop 3.3/2.2/3.3 V (project rows) | at most 5%, back within 1% by 30 us | 2.36 to 3.08%, 7.6 to 16.6 us | three corners, codes 0 and 31 | extracted core, line_events bench |
-| VREF after 20 us dips to 0.8, 1.2, 1.6 V and 50 mV above the detector's trip (project rows) | at most 110%, back within 1% by 100 us | 104.8 to 106.2%, 21.7 to 59.2 us | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, brownout bench |
-| Supply-low detector release (project rows) | at most 2.1 V | 1.53 to 1.81 V, at most 1.71 V over 20 samples at tt; hysteresis 124 to 135 mV | three corners | schematic, detector bench |
-| VREF step at comparator power-up (project row) | at most 1% | 0.38 to 0.57% | three corners | extracted core, search bench |
+| Supply current, comparator off | at most 8 uA | 6.41 uA | tt | extracted core, idd bench |
+| Start-up, 10 us ramp, 1 pF, DVDD valid at 40 us | within 1% by 100 us | 37.3 to 78.5 us | three corners, 2.2 and 3.6 V | extracted core, startup bench |
+| VREF peak during the ramp (project row) | at most 110% of final | 100.6 to 106.7% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF move while the bias filter's bypass opens (project row) | at most 1% | 0.024 to 0.057% | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V at 800 us (project row) | at most 110% of final | 100.0 to 108.7% (highest at tt and 3.6 V, code 31) | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, startup bench |
+| VREF through supply steps 2.2/3.6 V, 1 us and 100 ns edges (project rows) | at most 5%, back within 1% by 30 us | 2.99 to 4.16%, 9.4 to 19.2 us | three corners, codes 0 and 31 | extracted core, line_events bench |
+| VREF through a droop 3.3/2.2/3.3 V (project rows) | at most 5%, back within 1% by 30 us | 2.36 to 3.08%, 7.5 to 15.9 us | three corners, codes 0 and 31 | extracted core, line_events bench |
+| VREF after 20 us dips to 0.8, 1.2, 1.6 V and 50 mV above the detector's trip (project rows) | at most 110%, back within 1% by 100 us | 104.7 to 106.1%, 21.8 to 59.1 us | three corners, 2.2 and 3.6 V, codes 0 and 31 | extracted core, brownout bench |
+| Supply-low detector release (project rows) | at most 2.1 V | 1.53 to 1.81 V, at most 1.72 V over 20 samples at tt; hysteresis 124 to 135 mV | three corners | schematic, detector bench |
+| VREF step at comparator power-up (project row) | at most 1% | 0.38 to 0.64% | three corners | extracted core, search bench |
 | VREF step at DONE (project row) | at most 1% | 0.14 to 0.25% | three corners | extracted core, search bench |
 | Phase margin of the four stage loops | at least 45 deg | 62.5 to 68.5 deg | three corners, codes 0, 16, 31 | extracted core, stability bench |
-| Trim yield, 1000 samples | at least 99% | 99.9% (tt), 100% (slow_cold, fast_hot) | three corners | model, model bench |
+| Trim yield, 1000 samples | at least 99% | 100% (tt, fast_hot), 99.9% (slow_cold) | three corners | model, model bench |
 | Model against transistors, midscale | within 1 mV | 0.15 to 0.27 mV | three corners | model and extracted core, model bench |
 | SAR bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus | logic bench |
-| Routed SAR, slack with 5% derate | at least 0 | 0.0009 ns (slow), 0.0001 ns (fast), 0 violations | stock flow | flow bench |
+| Routed SAR, slack with 5% derate | at least 0 | 0.90 ns (slow), 0.087 ns (fast), hold; 0 violations | stock flow | flow bench |
 | Drawn core: DRC, LVS, stage loops, trim steps | 0 errors, match, 45 deg, monotonic | 0, match, met, met | three corners | extracted core, drawn-core configuration |
 | Output noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 89.1 (tt), 99.3 (slow_cold), 91.1 (fast_hot) uVrms | three corners | extracted core, noise bench |
 | Drift at typical (stretch) | at most 40 ppm/C | 20.4 ppm/C | tt | extracted core, drift bench |
 
-The model bench also gives, at each corner and 3.3 V: a VREF sigma before trim of 3.14 to 3.15 mV (against the 3.35 mV of the 20 transistor samples), a comparator offset sigma of 0.244 mV from its own mismatch run at 27 C, and an output noise of 87.3 (tt), 103.4 (slow_cold) and 89.4 (fast_hot) uVrms, 1.3 to 3.0% below the .noise of the whole reference in the same bench.
+The model bench also gives, at each corner and 3.3 V: a VREF sigma before trim of 2.95 to 2.96 mV (against the 3.49 mV of the 20 transistor samples), a comparator offset sigma of 0.244 mV from its own mismatch run at 27 C, and an output noise of 87.3 (tt), 103.4 (slow_cold) and 89.4 (fast_hot) uVrms, 1.3 to 3.0% below the .noise of the whole reference in the same bench.
 
-VREF's output resistance at DC is 278 kohm at tt, 327 kohm at slow_cold and 255 kohm at fast_hot (line bench, a 10 nA sink). VREF is meant to drive gate inputs only: a DC load of 1 nA moves it by about 0.06%.
+VREF's output resistance at DC is 254 kohm at tt, 328 kohm at slow_cold and 255 kohm at fast_hot (line bench, a 10 nA sink). VREF is meant to drive gate inputs only: a DC load of 1 nA moves it by about 0.06%.
 
 The project's own rows add the trim steps (monotonic, largest step 1.05 times the mean at 27 C and at 125 C), the trim range (-16.1 to -28.8 mV and +17.4 to +30.5 mV around the target at 27 C), the half step, VREF with DVDD absent, the headroom margins of the first pair at fast_hot, and the comparator's decisions and off current. `build/signoff/rumtrimref/spec/table.md` lists every row after a run. The corner crossings, run once outside CI, are in doc/crossings.md.
 
@@ -104,6 +104,10 @@ Two configurations are signed off. `signoff/rumtrimref.toml` (kind models) holds
 
 The specification also asks for a script of the project's own that measures LU.b and the wide-line spacing rules. signoff's DRC runs the kit's main and maximal KLayout decks on each drawn cell, and these check both rules. The project writes no check that signoff makes, so no such script was written, and the pending list says so.
 
+### Time
+
+The clean-clone run of `.ci/run` at commit eee6ef7 took 23 minutes on this machine's 8 cores and 9,220 s of user plus system time (153.7 CPU-minutes, against an aim of 150, which the pending list carries; half of it, about 77 minutes, on a machine of 2 cores). The benches' run folders give these minutes of simulation, summed over their runs (each run is one ngspice process, except the model bench, which runs three at once): search 18.3 (23 runs), drift 17.2 (23), model 17.1 (3), trim 12.6 (3), brownout 11.9 (6), startup 4.2 (6), line_events 3.6 (3), flow 2.9, comparator 1.9, stability 1.7, noise 1.6, detector 1.6 (23), comparator_dvdd_absent 0.9, line 0.8, zero_tc 0.3, idd 0.2; the planted faults' reruns 8.3 (bias_pair_small_area, the model bench at three corners), 8.3 (mirror_unit_on_vss, the same) and 1.1 (swapped_comparator_inputs). The run before the changes in doc/notes on the CI time took 280.7 CPU-minutes.
+
 ### Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The fault must turn a passing row into a failing one.
@@ -116,7 +120,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | sar_inverted_decision | the SAR clears a bit when VREF is below VTRIM | the logic bench |
 | mirror_row_output_on_diode | one output unit of a ptat_stage mirror row drawn onto the diode track | LVS of ptat_stage (drawn-core configuration) |
 
-mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 87.0% at tt, 86.9% at slow_cold and 87.5% at fast_hot, against at least 99% (signoff's fault run in the CI run at commit 0ced595).
+mirror_unit_on_vss is not caught, and the pending list carries it as a listed miss. Both configurations simulate ptat_stage from its layout, so the slip reaches only the error model, which reads K1 K2 from the schematics, and a K2 error is PTAT, so the trim removes it. bias_pair_small_area keeps the bias current but has a sixteenth of the area, so the threshold mismatch of the pair that sets every tail current grows fourfold. Its part that the trim cannot remove takes the model's trim yield to 89.0% at tt, 86.4% at slow_cold and 89.5% at fast_hot, against at least 99% (signoff's fault run in the CI run at commit eee6ef7).
 
 ## Layout
 

@@ -75,56 +75,56 @@ Figures are given over three corners and one mismatch run:
 
 Every testbench loads VREF with 1 pF and feeds the trim pins from the fuse levels with the comparator powered down, unless the row says otherwise. "Extracted core" means that ptat_stage and ptat_trim_stage are simulated from their extracted layouts (ptat_trim_stage with its parallel fingers merged) and the other cells from their schematics. "Model" is the project's error model, fitted at each corner from block testbenches of the same run.
 
-Every figure in this table comes from one run of `bash .ci/run` on a clean clone at commit 0ced595 (`signoff run signoff/rumtrimref.toml`), except the trim target, whose run is named in its row. Min and max are taken over the corners, or over the samples where the conditions say so. Typ is the tt figure where that run reports it on its own.
+Every figure in this table comes from one run of `bash .ci/run` on a clean clone at commit eee6ef7 (`signoff run signoff/rumtrimref.toml`), except the trim target, whose run is named in its row. Min and max are taken over the corners, or over the samples where the conditions say so. Typ is the tt figure where that run reports it on its own.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Trim target | 27 C, zero-TC VREF | | 579.2 | | mV | schematic, `signoff sim signoff/rumtrimref.toml zero_tc --corner tt` |
 | VREF after the search, against the target | each corner's own supply and temperature | -0.12 | +0.01 | +0.01 | % | extracted core, search bench |
-| VREF after the search, against the target | 20 samples, tt | -0.16 | | +0.20 | % | extracted core, search bench |
-| VREF before trim, mean | 20 samples, tt, code 16 | | 582.3 | | mV | extracted core, search bench |
-| VREF before trim, sigma | 20 samples, tt, code 16 | | 3.35 | | mV | extracted core, search bench |
-| VREF before trim, sigma | each corner | 3.14 | 3.15 | 3.15 | mV | model, model bench |
-| Drift after trim, box method | -40 to 125 C, 3.3 V | 17.5 | 20.4 | 29.5 | ppm/C | extracted core, drift bench |
-| Drift after trim, box method | -40 to 125 C, 3.3 V, 20 samples, tt | 18.8 | | 39.8 | ppm/C | extracted core, drift bench |
-| Trim yield (drift at most 75 ppm/C) | 1000 samples, each corner | 99.9 | 99.9 | 100 | % | model, model bench |
+| VREF after the search, against the target | 20 samples, tt | -0.17 | | +0.09 | % | extracted core, search bench |
+| VREF before trim, mean | 20 samples, tt, code 16 | | 583.0 | | mV | extracted core, search bench |
+| VREF before trim, sigma | 20 samples, tt, code 16 | | 3.49 | | mV | extracted core, search bench |
+| VREF before trim, sigma | each corner | 2.95 | 2.96 | 2.96 | mV | model, model bench |
+| Drift after trim, box method | -40 to 125 C, 3.3 V | 17.6 | 20.4 | 29.6 | ppm/C | extracted core, drift bench |
+| Drift after trim, box method | -40 to 125 C, 3.3 V, 20 samples, tt | 19.4 | | 45.8 | ppm/C | extracted core, drift bench |
+| Trim yield (drift at most 75 ppm/C) | 1000 samples, each corner | 99.9 | 100 | 100 | % | model, model bench |
 | Model against transistors | VREF change from 27 C, midscale code, -40 to 125 C | 0.15 | 0.19 | 0.27 | mV | model and extracted core, model bench |
 | Comparator offset, sigma | 27 C, each corner's process, 3.3 V | | 0.244 | | mV | schematic, model bench |
 | Line sensitivity | VDD 2.2 to 3.6 V | 0.006 | | 0.045 | %/V | extracted core, line bench |
-| Supply current | tt, 3.3 V, 27 C, comparator powered down | | 6.42 | | uA | extracted core, idd bench |
-| Output resistance at DC | 10 nA sink on VREF, code 16, each corner's supply | 254.5 | 278.2 | 327.4 | kohm | extracted core, line bench |
+| Supply current | tt, 3.3 V, 27 C, comparator powered down | | 6.41 | | uA | extracted core, idd bench |
+| Output resistance at DC | 10 nA sink on VREF, code 16, each corner's supply | 254.2 | 254.2 | 327.9 | kohm | extracted core, line bench |
 | Output noise | 10 Hz to 100 kHz, after the filter bypass has opened | 89.1 | 89.1 | 99.3 | uVrms | extracted core, noise bench |
 | Output noise, model | 10 Hz to 100 kHz, each corner at 3.3 V | 87.3 | 87.3 | 103.4 | uVrms | model, model bench (transistors 89.1 to 106.4 in the same bench) |
 | Trim range, code 0 | 27 C, against the target | -28.8 | | -16.1 | mV | extracted core, trim bench |
 | Trim range, code 31 | 27 C, against the target | +17.4 | | +30.5 | mV | extracted core, trim bench |
 | Largest trim step over mean step | 27 C and 125 C, VREF monotonic in code | | | 1.05 | | extracted core, trim bench |
-| Start-up time to within 1% | 10 us ramp to 2.2 and 3.6 V, codes 0 and 31 | 37.1 | | 78.4 | us | extracted core, startup bench |
-| VREF peak during the ramp | 2.2 and 3.6 V, codes 0 and 31 | 100.6 | | 106.8 | % of final | extracted core, startup bench |
-| VREF move while the filter bypass opens | 150 to 800 us after the ramp, 2.2 and 3.6 V | 0.024 | | 0.056 | % | extracted core, startup bench |
-| VREF peak after a dip to 0.5 V | dip at 800 us for 20 us, 10 us return, 2.2 and 3.6 V | 102.1 | | 119.0 | % of final | extracted core, startup bench (over 110% at tt and 2.2 V and at fast_hot) |
-| VREF peak through supply steps | 2.2 to 3.6 V and back, 1 us and 100 ns edges, codes 0 and 31 | 2.98 | 3.29 | 4.15 | % from final | extracted core, line_events bench |
-| VREF back within 1% after a step | same steps | 9.4 | 10.4 | 19.9 | us | extracted core, line_events bench |
+| Start-up time to within 1% | 10 us ramp to 2.2 and 3.6 V, codes 0 and 31 | 37.3 | | 78.5 | us | extracted core, startup bench |
+| VREF peak during the ramp | 2.2 and 3.6 V, codes 0 and 31 | 100.6 | | 106.7 | % of final | extracted core, startup bench |
+| VREF move while the filter bypass opens | 150 to 800 us after the ramp, 2.2 and 3.6 V | 0.024 | | 0.057 | % | extracted core, startup bench |
+| VREF peak after a dip to 0.5 V | dip at 800 us for 20 us, 10 us return, 2.2 and 3.6 V | 100.0 | | 108.7 | % of final | extracted core, startup bench |
+| VREF peak through supply steps | 2.2 to 3.6 V and back, 1 us and 100 ns edges, codes 0 and 31 | 2.99 | 3.30 | 4.16 | % from final | extracted core, line_events bench |
+| VREF back within 1% after a step | same steps | 9.4 | 11.1 | 19.2 | us | extracted core, line_events bench |
 | VREF peak through a droop | 3.3 to 2.2 to 3.3 V, 1 us edges, 5 us at 2.2 V | 2.36 | 2.58 | 3.08 | % from final | extracted core, line_events bench |
-| VREF back within 1% after the droop | from the droop's last edge | 7.6 | 9.3 | 16.6 | us | extracted core, line_events bench |
-| VREF peak after a brown-out | 20 us dips to 0.8, 1.2, 1.6 V and 50 mV above the detector's trip, 2.2 and 3.6 V | 104.8 | 104.9 | 106.2 | % of final | extracted core, brownout bench |
-| VREF back within 1% after a brown-out | from VDD's return through 2.2 V | 21.7 | 37.8 | 59.2 | us | extracted core, brownout bench |
+| VREF back within 1% after the droop | from the droop's last edge | 7.5 | 9.6 | 15.9 | us | extracted core, line_events bench |
+| VREF peak after a brown-out | 20 us dips to 0.8, 1.2, 1.6 V and 50 mV above the detector's trip, 2.2 and 3.6 V | 104.7 | 104.8 | 106.1 | % of final | extracted core, brownout bench |
+| VREF back within 1% after a brown-out | from VDD's return through 2.2 V | 21.8 | 37.9 | 59.1 | us | extracted core, brownout bench |
 | Supply-low detector, falling trip | VDD ramp of 1 mV/us | 1.40 | 1.57 | 1.68 | V | schematic, detector bench |
-| Supply-low detector, release | VDD ramp of 1 mV/us; at most 1.71 V over 20 samples at tt | 1.53 | 1.69 | 1.81 | V | schematic, detector bench |
-| VREF step when the comparator powers up | CMP_EN to the first trial code, half step included | 0.38 | 0.57 | 0.57 | % | extracted core, search bench |
+| Supply-low detector, release | VDD ramp of 1 mV/us; at most 1.72 V over 20 samples at tt | 1.53 | 1.69 | 1.81 | V | schematic, detector bench |
+| VREF step when the comparator powers up | CMP_EN to the first trial code, half step included | 0.38 | 0.64 | 0.64 | % | extracted core, search bench |
 | VREF step at DONE | comparator powering down | 0.14 | 0.25 | 0.25 | % | extracted core, search bench |
 | Phase margin of the four stage loops | codes 0, 16 and 31 | 62.5 | | 68.5 | deg | extracted core, stability bench |
 
 The output noise misses the specification's stretch goal of 60 uVrms. pbias is filtered inside isq_bias, and what is left comes from the divider and the devices of the four pairs, which give 81.5 uVrms at tt even with no bias noise at all. Below about 1 kHz the density is flicker noise.
 
-The plots are drawn by scripts/datasheet_plots.py from the files that the testbenches write. `make datasheet-plots` draws them from a full `signoff run`, and `make datasheet-plots PLOT_OPTIONS=--sim` from the folders of `signoff sim`. The present plots were drawn from the outputs of the CI run at commit 0ced595, the run of the table above.
+The plots are drawn by scripts/datasheet_plots.py from the files that the testbenches write. `make datasheet-plots` draws them from a full `signoff run`, and `make datasheet-plots PLOT_OPTIONS=--sim` from the folders of `signoff sim`. The present plots were drawn from the outputs of the CI run at commit eee6ef7, the run of the table above.
 
 ![VREF against temperature after trim](datasheet_drift.png)
 
-*VREF against temperature at 3.3 V, with the code that the on-chip search finds at 27 C at each corner (15 at tt, 10 at slow_cold, 19 at fast_hot). Extracted core, drift bench, CI run at commit 0ced595.*
+*VREF against temperature at 3.3 V, with the code that the on-chip search finds at 27 C at each corner (15 at tt, 10 at slow_cold, 19 at fast_hot). Extracted core, drift bench, CI run at commit eee6ef7.*
 
 ![Output noise density and supply rejection](datasheet_noise.png)
 
-*Output noise density from 10 Hz to 100 kHz and supply rejection from VDD to VREF (the inverse of the small-signal gain) from 10 Hz to 10 MHz, code 16, comparator powered down, 1 pF load. Extracted core, noise bench, CI run at commit 0ced595.*
+*Output noise density from 10 Hz to 100 kHz and supply rejection from VDD to VREF (the inverse of the small-signal gain) from 10 Hz to 10 MHz, code 16, comparator powered down, 1 pF load. Extracted core, noise bench, CI run at commit eee6ef7.*
 
 ## Trim procedure
 
@@ -151,7 +151,7 @@ Once DONE is high, the fuse block stores CODE[4:0]. You must program the fuses b
 
 ![VREF against trim code](datasheet_trim.png)
 
-*VREF against trim code at tt, 3.3 V, at 27 C and 125 C, comparator powered down, HALF low. Extracted core, trim bench, CI run at commit 0ced595.*
+*VREF against trim code at tt, 3.3 V, at 27 C and 125 C, comparator powered down, HALF low. Extracted core, trim bench, CI run at commit eee6ef7.*
 
 ## Power-up
 
@@ -163,9 +163,9 @@ The bias line of the stages passes through a low-pass filter, which a bypass sho
 
 ![Start-up waveform](datasheet_startup.png)
 
-*VREF during the first 200 us of a 10 us VDD ramp to 2.2 V and to 3.6 V at tt, slow_cold and fast_hot, with fuse codes 0 and 31 and a 1 pF load. Extracted core, startup bench, CI run at commit 0ced595.*
+*VREF during the first 200 us of a 10 us VDD ramp to 2.2 V and to 3.6 V at tt, slow_cold and fast_hot, with fuse codes 0 and 31 and a 1 pF load. Extracted core, startup bench, CI run at commit eee6ef7.*
 
-With DVDD absent, the trim array keeps its fixed units and VREF stays between its code 0 and code 31 values. At tt a 10 us ramp of VDD to 3.3 V with DVDD at 0 V gave 579.7 mV after 100 us and a peak of 595.5 mV (extracted core, trim bench, CI run at commit 0ced595).
+With DVDD absent, the trim array keeps its fixed units and VREF stays between its code 0 and code 31 values. At tt a 10 us ramp of VDD to 3.3 V with DVDD at 0 V gave 579.7 mV after 100 us and a peak of 595.5 mV (extracted core, trim bench, CI run at commit eee6ef7).
 
 ## Supply events
 
@@ -173,18 +173,18 @@ VREF holds through the steps, droops and brown-outs that a buck or LDO input mak
 
 | Event | What VREF does | Source |
 |---|---|---|
-| Step of VDD between 2.2 and 3.6 V, 1 us or 100 ns edges | moves by at most 4.15% (slow_cold) and is back within 1% by 19.9 us | extracted core, line_events bench, CI run at commit 0ced595 |
-| Droop from 3.3 to 2.2 V and back, 1 us edges, 5 us at 2.2 V | moves by at most 3.08% and is back within 1% by 16.6 us after the droop | same run |
-| Dip of 20 us to 0.8, 1.2 or 1.6 V | peaks at most at 106.2% of final and is back within 1% by 59.2 us after VDD returns through 2.2 V | extracted core, brownout bench, same run |
-| Dip of 20 us to 0.5 V | peaks at 102.1 to 104.9% at slow_cold and at tt and 3.6 V, but at up to 119.0% at tt and 2.2 V and up to 116.7% at fast_hot | extracted core, startup bench, same run |
+| Step of VDD between 2.2 and 3.6 V, 1 us or 100 ns edges | moves by at most 4.16% (slow_cold) and is back within 1% by 19.2 us | extracted core, line_events bench, CI run at commit eee6ef7 |
+| Droop from 3.3 to 2.2 V and back, 1 us edges, 5 us at 2.2 V | moves by at most 3.08% and is back within 1% by 15.9 us after the droop | same run |
+| Dip of 20 us to 0.8, 1.2 or 1.6 V | peaks at most at 106.1% of final and is back within 1% by 59.1 us after VDD returns through 2.2 V | extracted core, brownout bench, same run |
+| Dip of 20 us to 0.5 V | peaks at 100.0 to 108.7% (highest at tt and 3.6 V, code 31; the power-up peak there is 102.5%) and restarts as at power-up | extracted core, startup bench, same run |
 
-Below the supply range a supply-low detector forces the start-up state: it holds the mirror precharge and the filter bypass while VDD is below 1.40 V (fast_hot), 1.57 V (tt) or 1.68 V (slow_cold), and releases them above 1.53 V, 1.69 V or 1.81 V (detector bench, a VDD ramp of 1 mV/us, same run). The release lies below 1.71 V in each of 20 mismatch samples at tt, so the detector never holds the start-up state inside the supply range. A dip that stays just above the falling trip does not set the detector, and VREF stays within the brown-out figures above.
+Below the supply range a supply-low detector forces the start-up state: it holds the mirror precharge and the filter bypass while VDD is below 1.40 V (fast_hot), 1.57 V (tt) or 1.68 V (slow_cold), and releases them above 1.53 V, 1.69 V or 1.81 V (detector bench, a VDD ramp of 1 mV/us, same run). The release lies below 1.72 V in each of 20 mismatch samples at tt, so the detector never holds the start-up state inside the supply range. A dip that stays just above the falling trip does not set the detector, and VREF stays within the brown-out figures above.
 
-The dip to 0.5 V is an open case. There the bias nearly stops, so the detector, whose comparison is taken from the bias, never sets, and the precharge is not repeated while the bias restarts over some 70 us. If your supply can fall below about 0.8 V without reaching 0 V, hold your loops until VREF has settled again, 110 us after VDD returns.
+Below about 0.7 V the bias itself nearly stops, so the detector, whose comparison is taken from the bias, cannot act. A deep-dip reset takes over there: it is powered from a node that keeps the supply from before a fast fall for a few microseconds, and it empties the bias core and releases the mirrors' drive, so the return from such a dip runs the power-up sequence, with its precharge. After a dip to 0.5 V (1 us fall, 20 us at 0.5 V, 10 us return) VREF is back within 1% 38 to 87 us after VDD starts to fall (startup bench, same run); hold your loops for that long after a dip this deep.
 
 ![VREF through supply events](datasheet_supply.png)
 
-*VREF through the steps and the droop of the line_events bench at code 0 (left) and through a 20 us dip from 2.2 V to 0.8 V (right), at tt, slow_cold and fast_hot. Extracted core, CI run at commit 0ced595.*
+*VREF through the steps and the droop of the line_events bench at code 0 (left) and through a 20 us dip from 2.2 V to 0.8 V (right), at tt, slow_cold and fast_hot. Extracted core, CI run at commit eee6ef7.*
 
 ## Output drive
 
@@ -215,6 +215,5 @@ isq_bias, ctat_junction, vdiv and trim_comparator are not drawn yet, so the area
 - The supply current is characterised at tt only, and only with the comparator powered down.
 - VREF is characterised with a 1 pF load and no DC load, apart from the output resistance. A larger capacitance is not characterised.
 - The kit does not vary junction leakage across corners. The n-well leakage of the divider lifts the divider output by about 5.5 mV at ss and 125 C in the models, and a larger real leakage would add drift.
-- The brown-out case of a dip to 0.5 V described under Supply events is open.
 - A floating VTRIM and a DVDD that comes up later than 40 us after VDD have not been simulated.
 - Operation outside -40 to 125 C and 2.2 to 3.6 V, ageing, package stress and ESD are not characterised.

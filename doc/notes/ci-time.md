@@ -18,4 +18,8 @@ The clean-clone run of `.ci/run` at commit 0ced595 spent 18,456 s of user plus s
 - The stability bench solves the operating point once and starts its ac analyses from node sets of it (0.8 against 8.1 minutes at slow_cold, margins unchanged).
 - Forward differences for the mismatch slopes, one point per parameter; the slopes move by about 0.5% (1.332 and 1.346 mV for 1 mV on the first bias device at slow_cold).
 
-No row, corner, sample or fault was dropped. The figures of the runs after the change are in the README's sign-off section.
+No row, corner, sample or fault was dropped. The clean-clone run at commit eee6ef7 took 23 minutes on 8 cores and 9,220 s of user plus system time (153.7 CPU-minutes), still a little over the aim of 150, which the pending list carries; the minutes of each bench are in the README's sign-off section.
+
+## Runs that differed
+
+Two clean-clone runs before that one failed on single runs that the same commit's earlier runs had passed: the comparator staircase at fast_hot under the bias_pair_small_area fault (250 ns steps, timestep too small at 4.6 us), and the brown-out run at slow_cold and 3.6 V (timestep too small on the return from the 1.6 V dip). Magic writes the merged extraction's coupling capacitances in an order that changes from run to run (535 lines, the same set in another order), so each run simulated another matrix. `scripts/sort_capacitances.py` now sorts them in the build, so every run simulates the same netlist. With the order fixed, the brown-out run at tt and 2.2 V stopped in the same way on the return from the 1.2 V dip; `.option itl4=100` and a largest step of 0.4 us did not help, while `trtol=1` and `reltol=5e-5` each ran all six brown-out runs. The brown-out bench now uses trtol=1.
