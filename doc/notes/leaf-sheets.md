@@ -25,4 +25,4 @@ Before the writer was removed, the netlist that xschem writes from each new shee
 
 A sorted comparison of the device lines gave the same result with net names kept: every line is identical except that the two inner nodes of the start-up pull-up stack, su1 and su2, are now named by xschem (net1, net2), and ctat_junction's leg nodes m1 to m10 are net1 to net10. No bench or model reads those nodes; both stages and the comparator keep every net name. The planted faults bias_pair_small_area and mirror_unit_on_vss were made again against the new sheets and apply to them; the second now cuts the eleventh diode unit's drain from the mirror line and labels it vss, which gives the same netlist as before (MD11's drain on vss).
 
-The benches were not rerun for this change, since the netlists are the same device for device and net for net; the clean-clone CI run of the commit is the check that covers the rows.
+No bench was run for the redrawing alone, since the netlists are the same device for device and net for net. The clean-clone CI run at commit eee6ef7, after the redrawing, met every row of both configurations, with LVS of both drawn cells matching and every planted fault caught as before (mirror_unit_on_vss still the listed miss).
