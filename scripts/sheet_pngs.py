@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draw each leaf sheet in xschem/ as a PNG in doc/: xschem writes an SVG of the sheet's whole
-extent, and rsvg-convert (Debian's librsvg2-bin) renders it. ImageMagick's own renderer found no
+extent, and rsvg-convert (Debian's librsvg2-bin) renders it, and ImageMagick reduces it to a palette. ImageMagick's own renderer found no
 font for the texts and stopped on sheets of many wires."""
 
 import re
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MARGIN = 60
 SCALE = 0.6       # SVG pixels per sheet unit
 TEXT_WIDTH = 0.55  # sheet units per character of a 0.2 text, per unit of its size
-SIZE_LIMIT = 400_000
+SIZE_LIMIT = 300_000
 
 
 def extent(sheet):
@@ -55,6 +55,8 @@ def draw(sheet, home):
         png = ROOT / "doc" / f"sheet_{sheet.stem}.png"
         subprocess.run(["rsvg-convert", "--background-color", "white", "-o", str(png), str(svg)],
                        check=True, timeout=120)
+        # A sheet has a handful of colours: a 32-colour palette keeps the picture under a third of the size
+        subprocess.run(["convert", str(png), "-colors", "32", str(png)], check=True, timeout=120)
     if png.stat().st_size > SIZE_LIMIT:
         sys.exit(f"{png} is {png.stat().st_size} bytes, over {SIZE_LIMIT}")
     print(f"wrote {png.relative_to(ROOT)} ({width} x {height})")
