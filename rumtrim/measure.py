@@ -60,7 +60,7 @@ def output_resistance_ohm(sink_current, vref):
     return float(-slope)
 
 
-def _last_exit(t, v, final, tolerance):
+def _last_exit(v, final, tolerance):
     """Index of the first point after the last one outside the band, None if none is outside."""
     outside = np.abs(v - final) > tolerance * abs(final)
     if not outside.any():
@@ -73,7 +73,7 @@ def settle_time(time, value, final, tolerance, start=0.0):
     t, v = _clean_pair(time, value, "settle")
     if final == 0:
         raise MeasurementError("settle: final value is zero")
-    exit_index = _last_exit(t, v, final, tolerance)
+    exit_index = _last_exit(v, final, tolerance)
     if exit_index is None:
         return t[0] - start
     if exit_index == len(t):
@@ -129,7 +129,7 @@ def recovery_time(time, value, final, tolerance, start, stop):
     if final == 0:
         raise MeasurementError("recovery: final value is zero")
     t, v = window(time, value, start, stop)
-    exit_index = _last_exit(t, v, final, tolerance)
+    exit_index = _last_exit(v, final, tolerance)
     if exit_index is None:
         return 0.0
     if exit_index == len(t):

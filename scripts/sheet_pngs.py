@@ -3,6 +3,7 @@
 extent, and rsvg-convert (Debian's librsvg2-bin) renders it, and ImageMagick reduces it to a palette. ImageMagick's own renderer found no
 font for the texts and stopped on sheets of many wires."""
 
+import os
 import re
 import subprocess
 import sys
@@ -48,7 +49,7 @@ def draw(sheet, home):
         subprocess.run(["xschem", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"), "--tcl",
                         "set dark_colorscheme 0; set undo_type memory", "--script", str(script), str(sheet)],
                        cwd=ROOT, env={"HOME": str(home), "PATH": "/usr/local/bin:/usr/bin:/bin",
-                                      "PDK_ROOT": str(Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")))},
+                                      "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")},
                        check=True, capture_output=True, timeout=120)
         if not svg.is_file():
             sys.exit(f"xschem wrote no SVG of {sheet}")
