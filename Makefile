@@ -75,13 +75,13 @@ layout-png: layout
 	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$cell -r scripts/layout_png.py || exit 1; \
 	done
 
-# Draw the datasheet curves into doc/ from a full signoff run (PLOT_OPTIONS=--sim takes the
-# folders of signoff sim instead)
 # Draw each leaf sheet into doc/sheet_CELL.png (needs rsvg-convert, Debian's librsvg2-bin)
 .PHONY: sheet-pngs
 sheet-pngs:
 	python3 scripts/sheet_pngs.py
 
+# Draw the datasheet curves into doc/ from a full signoff run (PLOT_OPTIONS=--sim takes the
+# folders of signoff sim instead)
 .PHONY: datasheet-plots
 datasheet-plots:
 	python3 -m pip install -q matplotlib

@@ -20,8 +20,8 @@ def main(path):
     first = next(index for index, line in enumerate(lines) if line.startswith("C")) if caps else None
     rest = [line for line in lines if not line.startswith("C")]
     if first is not None:
-        before = sum(1 for line in lines[:first] if not line.startswith("C"))
-        rest[before:before] = [f"C{index} {a} {b} {value}" for index, (_, a, b, value) in enumerate(caps)]
+        # no capacitor line comes before the first one, so it keeps its place among the rest
+        rest[first:first] = [f"C{index} {a} {b} {value}" for index, (_, a, b, value) in enumerate(caps)]
     path.write_text("\n".join(rest) + "\n")
 
 
